@@ -1,0 +1,255 @@
+op3 bench: gain stage with vref_div: gain error, swing, settling of the converter's array, phase margin, Rf, current
+* op3 runs as in the chain: VX from vref_div (VREFADC = 1.6 V bench reference), VSB from an ideal
+* source (op2's output), trim_dac as I_TRIM = 0.5 uA (mid code 32) into VSSA with 1 pF on INV,
+* 1 pF on VTEMP for sar_limiter and the DAC between samples. While sampling, the array is 10 pF
+* behind 3 kOhm (2 kOhm transmission gate plus 1 kOhm of sar_limiter), precharged to a chosen
+* voltage, and the DAC's top plate takes 10 pF x 0.8 V from VCM through 2 kOhm at the same instant.
+* Figures:
+*   vx_v, vcm_v, iref_ua   vref_div's taps and its current from VREFADC (operating point)
+*   rvcm_kohm              output resistance of the VCM tap (1 uA driven into it)
+*   gain_err_pct           closed-loop dVTEMP/dVSB between the 0.1 V and 1.5 V outputs against -4, in %
+*   vtemp_lo_v, vtemp_hi_v VTEMP with VSB set for 0.1 V and 1.5 V (VX = 0.7 V, I_TRIM = 0): swing reached
+*   rf_kohm                Rf = dVTEMP/dI_TRIM (0 to 0.5 uA); step_mv = 13.3 nA x Rf, the trim step
+*   pm10_deg, pm1_deg      loop phase margin with the 10 pF array (behind 3 kOhm) and without it;
+*                          pm_deg is the lower; ugf10_khz, gm10_db, gm1_db: crossover and gain margins.
+*                          Loop gain T = V(INV)/(V(VX) - V(INV)) with the AC drive in series with VX.
+*   settleN_us             event N: time from the array's connection until its voltage stays within
+*                          1 mV of its value at the end of the 61 us sampling phase
+*   settle_us              worst of the events 1 V away (0, 1); settle_max_us worst of all (0 to 1.6 V)
+*   vcm_settle_us          worst time for VCM to stay within 1 mV; vx_kick_mv: largest rise of VX then
+*   idd_ua                 mean I(VDDA) over 40 us before the first event (IB, Rf-Rg and I_TRIM included)
+
+V1 vdda 0 {vdd}
+Iib vdda ib 1u
+Vref vrefadc 0 1.6
+Xd vrefadc 0 vxd vcm vref_div
+Ivcm 0 vcm dc 0
+Vac vx vxd dc 0 ac 1
+Vsb vsb 0 dc 0.7 pwl(0.00u 0.7 100.00u 0.7 101.00u 0.5288 300.00u 0.5288
++ 301.00u 0.8788 500.00u 0.8788 501.00u 0.5288 700.00u 0.5288
++ 701.00u 0.8788)
+Itr inv 0 dc 0.5u
+Cinv inv 0 1p
+X1 vdda 0 vx vsb inv vtemp ib op3
+Cl vtemp 0 1p
+
+* the array for the AC runs (altered to nothing for the others)
+Rac vtemp cac 3k
+Cac cac 0 10p
+
+* the array while sampling: S1 connects it, S2 precharges it between samples
+.model swa sw vt=0.5 vh=0.01 ron=3k roff=1e13
+.model swt sw vt=0.5 vh=0.01 ron=2k roff=1e13
+.model swp sw vt=0.5 vh=0.01 ron=100 roff=1e13
+Vsam sam 0 pwl(0.00u 0 200.00u 0 200.01u 1 261.00u 1
++ 261.01u 0 400.00u 0 400.01u 1 461.00u 1
++ 461.01u 0 600.00u 0 600.01u 1 661.00u 1
++ 661.01u 0 800.00u 0 800.01u 1 861.00u 1
++ 861.01u 0)
+Vnsam nsam 0 pwl(0.00u 1 199.98u 1 199.99u 0 261.02u 0
++ 261.03u 1 399.98u 1 399.99u 0 461.02u 0
++ 461.03u 1 599.98u 1 599.99u 0 661.02u 0
++ 661.03u 1 799.98u 1 799.99u 0 861.02u 0
++ 861.03u 1)
+Vpre pre 0 pwl(0.00u 0.7 100.00u 0.7 101.00u 0.5 300.00u 0.5
++ 301.00u 1.1 500.00u 1.1 501.00u 0 700.00u 0
++ 701.00u 1.6)
+S1 vtemp cs sam 0 swa
+S2 cs pre nsam 0 swp
+Cs cs 0 10p
+* the DAC's top plate on VCM: its bottom plate steps 0.8 V as sampling starts
+S3 vcm ct sam 0 swt
+S4 ct vcm0 nsam 0 swp
+Vcm0 vcm0 0 0.8
+Cct ct cb 10p
+Vcb cb 0 pwl(0.00u 0 200.00u 0 200.01u 0.8 261.00u 0.8
++ 261.01u 0 400.00u 0 400.01u 0.8 461.00u 0.8
++ 461.01u 0 600.00u 0 600.01u 0.8 661.00u 0.8
++ 661.01u 0 800.00u 0 800.01u 0.8 861.00u 0.8
++ 861.01u 0)
+
+.control
+save v(vtemp) v(vx) v(vxd) v(vcm) v(inv) v(cs) v(vsb) i(V1) i(Vref)
+let ugf10 = -999
+let ph10 = -999
+let ugf1 = -999
+let ph1 = -999
+let g10 = -999
+let g1 = -999
+
+op
+let vx_v = v(vxd)
+let vcm_v = v(vcm)
+let iref_ua = -i(Vref) * 1e6
+set vcm0 = $&v(vcm)
+echo "vx_v = $&vx_v"
+echo "vcm_v = $&vcm_v"
+echo "iref_ua = $&iref_ua"
+alter Ivcm dc=1u
+op
+let rvcm_kohm = (v(vcm) - $vcm0) / 1e-6 / 1e3
+echo "rvcm_kohm = $&rvcm_kohm"
+alter Ivcm dc=0
+
+* loop gain with the 10 pF array behind 3 kOhm, then without it
+ac dec 40 1 100meg
+let T = v(inv)/(v(vx) - v(inv))
+let tdb = db(T)
+let tph = 180/pi*cph(T)
+meas ac ugf10 when tdb=0
+meas ac ph10 find tph at=ugf10
+meas ac f10 when tph=-180
+meas ac g10 find tdb at=f10
+let pm10_deg = 180 + ph10
+let ugf10_khz = ugf10/1e3
+let gm10_db = -g10
+echo "pm10_deg = $&pm10_deg"
+echo "ugf10_khz = $&ugf10_khz"
+echo "gm10_db = $&gm10_db"
+set pm10 = $&pm10_deg
+alter Cac c=1e-18
+ac dec 40 1 100meg
+let T = v(inv)/(v(vx) - v(inv))
+let tdb = db(T)
+let tph = 180/pi*cph(T)
+meas ac ugf1 when tdb=0
+meas ac ph1 find tph at=ugf1
+meas ac f1 when tph=-180
+meas ac g1 find tdb at=f1
+let pm1_deg = 180 + ph1
+let ugf1_khz = ugf1/1e3
+let gm1_db = -g1
+let pm_deg = $pm10
+if pm1_deg < pm_deg
+  let pm_deg = pm1_deg
+end
+echo "pm1_deg = $&pm1_deg"
+echo "ugf1_khz = $&ugf1_khz"
+echo "gm1_db = $&gm1_db"
+echo "pm_deg = $&pm_deg"
+
+* swing and closed-loop gain: VSB set for 0.1 V and 1.5 V with I_TRIM = 0
+alter Itr dc=0
+alter Vsb dc=0.85
+op
+let vtemp_lo_v = v(vtemp)
+echo "vtemp_lo_v = $&vtemp_lo_v"
+set vlo = $&vtemp_lo_v
+alter Vsb dc=0.5
+op
+let vtemp_hi_v = v(vtemp)
+echo "vtemp_hi_v = $&vtemp_hi_v"
+set vhi = $&vtemp_hi_v
+let gain_err_pct = (($vhi - $vlo)/(0.5 - 0.85)/(-4) - 1) * 100
+echo "gain_err_pct = $&gain_err_pct"
+alter Itr dc=0.5u
+op
+let rf_kohm = (v(vtemp) - $vhi) / 0.5e-6 / 1e3
+let step_mv = 13.3e-9 * rf_kohm * 1e6
+echo "rf_kohm = $&rf_kohm"
+echo "step_mv = $&step_mv"
+
+* settling of the array, then the current before the first event
+alter Vsb dc=0.7
+tran 0.05u 900.00u 0 0.1u
+* event 0: VTEMP about 1.5 V, array precharged to 0.5 V (pulled up 1 V)
+let ts0 = 1
+let tc0 = 1
+meas tran vf0 find v(cs) at=261.00u
+let e0 = abs(v(cs) - vf0)
+meas tran ts0 when e0=1m cross=last from=200.01u to=261.00u
+meas tran cf0 find v(vcm) at=261.00u
+let c0 = abs(v(vcm) - cf0)
+meas tran tc0 when c0=1m cross=last from=200.01u to=261.00u
+meas tran xf0 find v(vx) at=261.00u
+meas tran xk0 max v(vx) from=200.01u to=261.00u
+let s0 = (ts0 - 200.01u) * 1e6
+let sc0 = (tc0 - 200.01u) * 1e6
+let k0 = (xk0 - xf0) * 1e3
+echo "settle0_us = $&s0"
+* event 1: VTEMP about 0.1 V, array precharged to 1.1 V (pulled down 1 V)
+let ts1 = 1
+let tc1 = 1
+meas tran vf1 find v(cs) at=461.00u
+let e1 = abs(v(cs) - vf1)
+meas tran ts1 when e1=1m cross=last from=400.01u to=461.00u
+meas tran cf1 find v(vcm) at=461.00u
+let c1 = abs(v(vcm) - cf1)
+meas tran tc1 when c1=1m cross=last from=400.01u to=461.00u
+meas tran xf1 find v(vx) at=461.00u
+meas tran xk1 max v(vx) from=400.01u to=461.00u
+let s1 = (ts1 - 400.01u) * 1e6
+let sc1 = (tc1 - 400.01u) * 1e6
+let k1 = (xk1 - xf1) * 1e3
+echo "settle1_us = $&s1"
+* event 2: VTEMP about 1.5 V, array precharged to 0.0 V (pulled up 1.5 V from 0 V)
+let ts2 = 1
+let tc2 = 1
+meas tran vf2 find v(cs) at=661.00u
+let e2 = abs(v(cs) - vf2)
+meas tran ts2 when e2=1m cross=last from=600.01u to=661.00u
+meas tran cf2 find v(vcm) at=661.00u
+let c2 = abs(v(vcm) - cf2)
+meas tran tc2 when c2=1m cross=last from=600.01u to=661.00u
+meas tran xf2 find v(vx) at=661.00u
+meas tran xk2 max v(vx) from=600.01u to=661.00u
+let s2 = (ts2 - 600.01u) * 1e6
+let sc2 = (tc2 - 600.01u) * 1e6
+let k2 = (xk2 - xf2) * 1e3
+echo "settle2_us = $&s2"
+* event 3: VTEMP about 0.1 V, array precharged to 1.6 V (pulled down 1.5 V from 1.6 V)
+let ts3 = 1
+let tc3 = 1
+meas tran vf3 find v(cs) at=861.00u
+let e3 = abs(v(cs) - vf3)
+meas tran ts3 when e3=1m cross=last from=800.01u to=861.00u
+meas tran cf3 find v(vcm) at=861.00u
+let c3 = abs(v(vcm) - cf3)
+meas tran tc3 when c3=1m cross=last from=800.01u to=861.00u
+meas tran xf3 find v(vx) at=861.00u
+meas tran xk3 max v(vx) from=800.01u to=861.00u
+let s3 = (ts3 - 800.01u) * 1e6
+let sc3 = (tc3 - 800.01u) * 1e6
+let k3 = (xk3 - xf3) * 1e3
+echo "settle3_us = $&s3"
+let settle_us = s0
+if s1 > settle_us
+  let settle_us = s1
+end
+let settle_max_us = settle_us
+if s2 > settle_max_us
+  let settle_max_us = s2
+end
+if s3 > settle_max_us
+  let settle_max_us = s3
+end
+let vcm_settle_us = sc0
+if sc1 > vcm_settle_us
+  let vcm_settle_us = sc1
+end
+if sc2 > vcm_settle_us
+  let vcm_settle_us = sc2
+end
+if sc3 > vcm_settle_us
+  let vcm_settle_us = sc3
+end
+let vx_kick_mv = k0
+if k1 > vx_kick_mv
+  let vx_kick_mv = k1
+end
+if k2 > vx_kick_mv
+  let vx_kick_mv = k2
+end
+if k3 > vx_kick_mv
+  let vx_kick_mv = k3
+end
+echo "settle_us = $&settle_us"
+echo "settle_max_us = $&settle_max_us"
+echo "vcm_settle_us = $&vcm_settle_us"
+echo "vx_kick_mv = $&vx_kick_mv"
+let iavg = 999
+meas tran iavg avg i(V1) from=50u to=90u
+let idd_ua = -iavg * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,55 @@
+Siatherm supply: VTEMP at VDDA 3.0 and 3.6 V at the row's temperature, RSEL 4 and TRIM 32
+* Specification row supply: |VTEMP(3.6 V) - VTEMP(3.0 V)| divided by the slope that this run
+* measures (-40 and 125 C endpoints at the corner's VDDA). The row's temperature is the deck's .temp.
+.include levels/afe.spice
+
+VDDA vdda 0 {vdd}
+VCCD vccd 0 {vccd}
+VREF vrefadc 0 1.6
+VRS0 rsel0 0 0
+VRS1 rsel1 0 0
+VRS2 rsel2 0 {vccd}
+VT0 trim0 0 0
+VT1 trim1 0 0
+VT2 trim2 0 0
+VT3 trim3 0 0
+VT4 trim4 0 0
+VT5 trim5 0 {vccd}
+XAFE vdda vccd 0 vrefadc rsel0 rsel1 rsel2 trim0 trim1 trim2 trim3 trim4 trim5
++ vtemp vcm vref5 vref18 ibout afe
+VIBO ibout 0 1.0
+
+.control
+save v(vtemp) v(vref5) i(vibo) v(vdda)
+* Each analysis is a plot of its own: values cross between them as variables ($name).
+op
+set vdd0 = "$&v(vdda)"
+alter VDDA = 3.0
+op
+set v30 = "$&v(vtemp)"
+set a30 = "$&v(vref5)"
+alter VDDA = 3.6
+op
+set v36 = "$&v(vtemp)"
+set a36 = "$&v(vref5)"
+alter VDDA = $vdd0
+dc temp -40 125 5
+* 34 points: index 0 is -40 C, index 33 is 125 C
+let npts = length(v(vtemp))
+if npts <> 34
+  echo "supply: the temperature sweep gave $&npts points, 34 expected"
+  quit 1
+end
+let slope = (v(vtemp)[33] - v(vtemp)[0])/165
+let shift = abs($v36 - $v30)/slope
+let dvm = ($v36 - $v30)*1000
+let dv5 = ($a36 - $a30)*1000
+let slopem = slope*1000
+echo "vtemp_3v0_v = $v30"
+echo "vtemp_3v6_v = $v36"
+echo "dvtemp_mv = $&dvm"
+echo "dvref5_mv = $&dv5"
+echo "slope_mv_c = $&slopem"
+echo "shift_c = $&shift"
+.endc
+.end

@@ -1,0 +1,223 @@
+"""Siatherm trim bench: the one-point trim at 25 C and the error after it (specification row trim).
+
+A command bench: one run is one corner and one mismatch sample. It builds one ngspice deck from
+$SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the cells) with levels/afe.spice, and
+runs it once in $SIGNOFF_DIR, so the mismatch sample holds across every operating point:
+  1. VTEMP at -40, 25 and 125 C at TRIM 32: the error before trim.
+  2. At 25 C, TRIM 0..63 one after another (alter in one run): the code-edge search (design review
+     R4). The edge is the lower edge of the ideal converter's code nearest the nominal VTEMP(25 C);
+     the part's edge lies half a TRIM step below the first TRIM whose code reaches it, and the trim
+     moves the part by the distance between its edge and the nominal part's.
+  3. VTEMP at -40, 25 and 125 C at the chosen TRIM, read back to temperature through the nominal
+     transfer (data/nominal-transfer.csv), onto which the trim has moved the part: err_c.
+  4. The TRIM step at TRIM 0 and 63 at -40 and 125 C: its drift.
+It prints `name = number` figures and exits non-zero if the simulation fails or a figure is missing.
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+from siatherm import extract as ex  # noqa: E402
+from siatherm import nominal  # noqa: E402
+
+VREF = 1.6
+LSB = VREF / 256
+TEMPS = (-40, 25, 125)
+
+
+def deck_text(header, netlist, edge_code, k_nom):
+    return f"""* Siatherm trim bench
+.include {header}
+.include {netlist}
+.include {ROOT}/levels/afe.spice
+VDDA vdda 0 {{vdd}}
+VCCD vccd 0 {{vccd}}
+VREF vrefadc 0 {VREF}
+VRS0 rsel0 0 0
+VRS1 rsel1 0 0
+VRS2 rsel2 0 {{vccd}}
+VT0 trim0 0 0
+VT1 trim1 0 0
+VT2 trim2 0 0
+VT3 trim3 0 0
+VT4 trim4 0 0
+VT5 trim5 0 {{vccd}}
+XAFE vdda vccd 0 vrefadc rsel0 rsel1 rsel2 trim0 trim1 trim2 trim3 trim4 trim5
++ vtemp vcm vref5 vref18 ibout afe
+VIBO ibout 0 1.0
+.control
+save v(vtemp) v(vref5) i(vibo) v(vccd)
+* Every operating point is a plot of its own: values cross between them as variables ($name).
+* 1. before trim, TRIM 32
+option temp=25
+op
+let vcc = v(vccd)
+set vccs = "$&vcc"
+let a_i = 4e6*i(vibo)
+echo "r_alive_vref5 = $&v(vref5)"
+echo "r_alive_i_ua = $&a_i"
+echo "r_before_25 = $&v(vtemp)"
+option temp=-40
+op
+echo "r_before_-40 = $&v(vtemp)"
+option temp=125
+op
+echo "r_before_125 = $&v(vtemp)"
+* 2. edge search at 25 C over TRIM 0..63
+option temp=25
+set kk = 0
+set first = -1
+repeat 64
+  let k = $kk
+  let u0 = $vccs*(k - 2*floor(k/2))
+  let u1 = $vccs*(floor(k/2) - 2*floor(k/4))
+  let u2 = $vccs*(floor(k/4) - 2*floor(k/8))
+  let u3 = $vccs*(floor(k/8) - 2*floor(k/16))
+  let u4 = $vccs*(floor(k/16) - 2*floor(k/32))
+  let u5 = $vccs*floor(k/32)
+  alter VT0 = $&u0
+  alter VT1 = $&u1
+  alter VT2 = $&u2
+  alter VT3 = $&u3
+  alter VT4 = $&u4
+  alter VT5 = $&u5
+  op
+  let vk = v(vtemp)
+  let ck = floor(vk/{LSB})
+  echo "r_search_$kk = $&vk"
+  let f = $first
+  if f < 0
+    if ck >= {edge_code}
+      set first = "$kk"
+    end
+  end
+  let kn = $kk + 1
+  set kk = "$&kn"
+end
+echo "r_first = $first"
+let fr = $first
+if fr < 1
+  echo "trim: the code edge is outside TRIM 0..63"
+  quit 1
+end
+let trim = floor(32 + fr - 0.5 - {k_nom} + 0.5)
+if trim < 0
+  let trim = 0
+end
+if trim > 63
+  let trim = 63
+end
+echo "r_trim = $&trim"
+* 3. after trim
+let k = trim
+let u0 = $vccs*(k - 2*floor(k/2))
+let u1 = $vccs*(floor(k/2) - 2*floor(k/4))
+let u2 = $vccs*(floor(k/4) - 2*floor(k/8))
+let u3 = $vccs*(floor(k/8) - 2*floor(k/16))
+let u4 = $vccs*(floor(k/16) - 2*floor(k/32))
+let u5 = $vccs*floor(k/32)
+alter VT0 = $&u0
+alter VT1 = $&u1
+alter VT2 = $&u2
+alter VT3 = $&u3
+alter VT4 = $&u4
+alter VT5 = $&u5
+option temp=-40
+op
+echo "r_after_-40 = $&v(vtemp)"
+option temp=25
+op
+echo "r_after_25 = $&v(vtemp)"
+option temp=125
+op
+echo "r_after_125 = $&v(vtemp)"
+* 4. the TRIM step at -40 and 125 C, from TRIM 0 and 63
+alter VT0 = 0
+alter VT1 = 0
+alter VT2 = 0
+alter VT3 = 0
+alter VT4 = 0
+alter VT5 = 0
+option temp=-40
+op
+set s0m = "$&v(vtemp)"
+option temp=125
+op
+set s0h = "$&v(vtemp)"
+alter VT0 = $vccs
+alter VT1 = $vccs
+alter VT2 = $vccs
+alter VT3 = $vccs
+alter VT4 = $vccs
+alter VT5 = $vccs
+option temp=-40
+op
+let stm = (v(vtemp) - $s0m)/63
+echo "r_step_-40 = $&stm"
+option temp=125
+op
+let sth = (v(vtemp) - $s0h)/63
+echo "r_step_125 = $&sth"
+.endc
+.end
+"""
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    rundir = os.environ.get("SIGNOFF_DIR")
+    if not (header and netlist and rundir):
+        print("trim: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set (run it as a sign-off "
+              "command bench)", file=sys.stderr)
+        return 2
+    t_nom, v_nom, step_nom = nominal.read(os.path.join(ROOT, "data", "nominal-transfer.csv"))
+    vn25 = float(ex.np.interp(25.0, t_nom, v_nom))
+    edge_code = int(round(vn25 / LSB))
+    k_nom = 32 + (edge_code * LSB - vn25) / step_nom
+    path = os.path.join(rundir, "trim.sp")
+    with open(path, "w") as f:
+        f.write(deck_text(header, netlist, edge_code, k_nom))
+    p = subprocess.run(["ngspice", "-b", path], cwd=rundir, capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    with open(os.path.join(rundir, "trim.log"), "w") as f:
+        f.write(out)
+    r = {m.group(1): float(m.group(2)) for m in re.finditer(r"^r_(\S+) = (\S+)\s*$", out, re.M)}
+    need = ["before_25", "before_-40", "before_125", "after_25", "after_-40", "after_125", "trim",
+            "first", "step_-40", "step_125", "alive_vref5", "alive_i_ua"]
+    missing = [n for n in need if n not in r]
+    if p.returncode != 0 or missing or re.search(r"^Error|fatal", out, re.M | re.I):
+        print(out[-3000:], file=sys.stderr)
+        print(f"trim: the simulation failed (exit {p.returncode}; missing {', '.join(missing) or 'nothing'})",
+              file=sys.stderr)
+        return 1
+    read = lambda v: ex.temp_from_v(t_nom, v_nom, v)
+    err_before = {t: read(r[f"before_{t}"]) - t for t in TEMPS}
+    err_after = {t: read(r[f"after_{t}"]) - t for t in TEMPS}
+    # the decoded code (issue 4, case 1): the ideal converter's code after trim, read back at its centre
+    code_err = {t: read((ex.ideal_code(r[f"after_{t}"], VREF) + 0.5) * LSB) - t for t in TEMPS}
+    step_drift = abs(r["step_125"] - r["step_-40"]) / step_nom * 100
+    figs = {
+        "err_c": max(abs(e) for e in err_after.values()),
+        "err_before_c": max(abs(e) for e in err_before.values()),
+        "err25_before_c": err_before[25],
+        "err_m40_c": err_after[-40],
+        "err_25_c": err_after[25],
+        "err_125_c": err_after[125],
+        "code_err_c": max(abs(e) for e in code_err.values()),
+        "trim_code": r["trim"],
+        "edge_trim": r["first"],
+        "step_mv": step_nom * 1e3,
+        "step_drift_pct": step_drift,
+        "alive": int(1.2 <= r["alive_vref5"] <= 1.6 and 3.0 <= r["alive_i_ua"] <= 8.0),
+    }
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
