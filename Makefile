@@ -6,6 +6,7 @@
 #   make signoff             the whole sign-off, `signoff run signoff/siatherm.toml`
 #   make ztc                 regenerate the ZTC sweep table (docs/ztc-table.md)
 #   make nominal             regenerate the nominal transfer (data/nominal-transfer.csv)
+#   make plots               redraw docs/vtemp.png and docs/vref.png from the last sign-off run
 #   make rtl, rtl-test, synth-check   sar_ctrl (mk/rtl.mk)
 
 PYTHON   ?= python3
@@ -16,7 +17,7 @@ CORNER   ?= tt
 AT       ?=
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: run test pytest nominal nominal-check bench signoff ztc clean
+.PHONY: run test pytest nominal nominal-check bench signoff ztc plots clean
 
 include mk/rtl.mk
 
@@ -39,6 +40,9 @@ bench: $(if $(filter chain power sar_cosim,$(BENCH)),rtl)
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
+
+plots:
+	$(PYTHON) -m siatherm.plots build/signoff/siatherm docs
 
 ztc:
 	$(PYTHON) -m siatherm.ztc_sweep > docs/ztc-table.md

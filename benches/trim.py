@@ -22,33 +22,28 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 from siatherm import extract as ex  # noqa: E402
 from siatherm import nominal  # noqa: E402
+from siatherm.fixture import afe_fixture  # noqa: E402
 
 VREF = 1.6
 LSB = VREF / 256
 TEMPS = (-40, 25, 125)
 
 
+def set_trim_lines(indent=""):
+    """Control lines that set the TRIM pins to the code in vector k: bit i = floor(k/2^i) mod 2."""
+    lines = [f"let u{i} = $vccs*(floor(k/{1 << i}) - 2*floor(k/{2 << i}))" for i in range(6)]
+    lines += [f"alter VT{i} = $&u{i}" for i in range(6)]
+    return "".join(f"{indent}{ln}\n" for ln in lines)
+
+
 def deck_text(header, netlist, edge_code, k_nom):
+    set_trim = set_trim_lines()
+    set_trim_indented = set_trim_lines("  ")
     return f"""* Siatherm trim bench
 .include {header}
 .include {netlist}
 .include {ROOT}/levels/afe.spice
-VDDA vdda 0 {{vdd}}
-VCCD vccd 0 {{vccd}}
-VREF vrefadc 0 {VREF}
-VRS0 rsel0 0 0
-VRS1 rsel1 0 0
-VRS2 rsel2 0 {{vccd}}
-VT0 trim0 0 0
-VT1 trim1 0 0
-VT2 trim2 0 0
-VT3 trim3 0 0
-VT4 trim4 0 0
-VT5 trim5 0 {{vccd}}
-XAFE vdda vccd 0 vrefadc rsel0 rsel1 rsel2 trim0 trim1 trim2 trim3 trim4 trim5
-+ vtemp vcm vref5 vref18 ibout afe
-VIBO ibout 0 1.0
-.control
+{afe_fixture('{vdd}', '{vccd}', VREF)}.control
 save v(vtemp) v(vref5) i(vibo) v(vccd)
 * Every operating point is a plot of its own: values cross between them as variables ($name).
 * 1. before trim, TRIM 32
@@ -72,19 +67,7 @@ set kk = 0
 set first = -1
 repeat 64
   let k = $kk
-  let u0 = $vccs*(k - 2*floor(k/2))
-  let u1 = $vccs*(floor(k/2) - 2*floor(k/4))
-  let u2 = $vccs*(floor(k/4) - 2*floor(k/8))
-  let u3 = $vccs*(floor(k/8) - 2*floor(k/16))
-  let u4 = $vccs*(floor(k/16) - 2*floor(k/32))
-  let u5 = $vccs*floor(k/32)
-  alter VT0 = $&u0
-  alter VT1 = $&u1
-  alter VT2 = $&u2
-  alter VT3 = $&u3
-  alter VT4 = $&u4
-  alter VT5 = $&u5
-  op
+{set_trim_indented}  op
   let vk = v(vtemp)
   let ck = floor(vk/{LSB})
   echo "r_search_$kk = $&vk"
@@ -113,19 +96,7 @@ end
 echo "r_trim = $&trim"
 * 3. after trim
 let k = trim
-let u0 = $vccs*(k - 2*floor(k/2))
-let u1 = $vccs*(floor(k/2) - 2*floor(k/4))
-let u2 = $vccs*(floor(k/4) - 2*floor(k/8))
-let u3 = $vccs*(floor(k/8) - 2*floor(k/16))
-let u4 = $vccs*(floor(k/16) - 2*floor(k/32))
-let u5 = $vccs*floor(k/32)
-alter VT0 = $&u0
-alter VT1 = $&u1
-alter VT2 = $&u2
-alter VT3 = $&u3
-alter VT4 = $&u4
-alter VT5 = $&u5
-option temp=-40
+{set_trim}option temp=-40
 op
 echo "r_after_-40 = $&v(vtemp)"
 option temp=25

@@ -6,8 +6,10 @@
 * Offset: the input pair sets sigma(Vos) = sqrt(2) x 3.36 mV um / sqrt(W L) = 0.27 mV at
 * W L = 320 um2; the cross-coupled pairs and the reset switches add about 0.15 mV (their mismatch
 * is divided by the pair's gain at the start of the evaluation), hence 32 um2 and 2 um2 for them.
-* Monte Carlo, 20 seeds: sigma 0.31 mV (0.37 mV with 16 um2 latch devices and 0.15 um resets). Speed is not a concern (a quarter CLK is 7.6 us),
-* so the tail is a weak, long device that keeps the pair near weak inversion (high gm/Id, which
+* Monte Carlo, 20 seeds: sigma 0.30 mV (0.38 mV with 16 um2 latch devices, 0.15 um resets and no
+* x-node capacitors).
+* Speed is not a concern (a quarter CLK is 7.6 us; 1 mV resolves in 0.2 us), so the tail is a weak,
+* long device that keeps the pair near weak inversion (high gm/Id, which
 * lowers the latch's share of offset and noise).
 * Junction areas: a finger's source and drain are 0.29 um long; shared between fingers.
 * Logic PMOS have L = 0.35 um: at L = 0.15 um an off thin PMOS leaks 0.15 uA at ff, 125 C.
@@ -17,6 +19,12 @@ XM0 tail CLK VSSD VSSD sky130_fd_pr__nfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 p
 * input pair, 8 fingers of 10/4 each: 320 um2 a side for the offset budget
 XM1 x1 INP tail VSSD sky130_fd_pr__nfet_01v8 L=4 W=80 nf=8 ad=11.6 as=13.05 pd=84.6 ps=95.2
 XM2 x2 INN tail VSSD sky130_fd_pr__nfet_01v8 L=4 W=80 nf=8 ad=11.6 as=13.05 pd=84.6 ps=95.2
+* x-node capacitors, NMOS gate caps of 160 um2 (1.4 pF): when CLK rises, the 320 um2 input devices
+* invert and draw their channel charge partly from x1/x2; on the bare drains (about 0.1 pF) that
+* lifted the x nodes 0.65 V above VCCD (forward-biasing the reset PMOS drains); with these, under
+* 0.1 V. They also lengthen the integration (more gain before the latch: offset and noise drop)
+XCX1 VSSD x1 VSSD VSSD sky130_fd_pr__nfet_01v8 L=10 W=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XCX2 VSSD x2 VSSD VSSD sky130_fd_pr__nfet_01v8 L=10 W=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
 * cross-coupled NMOS, 32 um2 a side: their Vth mismatch is divided by the pair's gain
 XM3 on op x1 VSSD sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=2.9 pd=17.16 ps=21.6
 XM4 op on x2 VSSD sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=2.9 pd=17.16 ps=21.6

@@ -4,7 +4,7 @@
 * c0 is the MIM top plate (capm), c1 the bottom plate (met3, with the substrate parasitic): the top
 * plates make the comparator's node TOP, the bottom plates are driven.
 * SAMPLE high: top plate and VCMS on VCM, every bottom plate (dummy too) on VIN. SAMPLE low: the
-* top-plate switches open at once; after an internal delay (about 20 ns) the sampling gates open and
+* top-plate switches open at once; after an internal delay (6-11 ns) the sampling gates open and
 * then bottom plate i goes to the reference when Bi is high, else to VSSD; the dummy to VSSD.
 * The code then sits where sum(Bi 2^i) VREFADC / 256 crosses VIN (TOP = VCM + Vdac - VIN).
 * VCMS: VCM sampled on 8.8 pF behind a switch identical to the top plate's, so that its charge
@@ -31,7 +31,7 @@ XI1P sb SAMPLE VCCD VCCD sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 ad=0.24 as=0.24 p
 XI1N sb SAMPLE VSSD VSSD sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI2P st sb VCCD VCCD sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XI2N st sb VSSD VSSD sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* delay of both edges: four long inverters (L = 2 um), about 5 ns each at tt
+* delay of both edges: four long inverters (L = 2 um); st to sd 6.5 ns at tt, 5.7-10.8 ns over corners
 XD1P d1 sb VCCD VCCD sky130_fd_pr__pfet_01v8 L=2 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XD1N d1 sb VSSD VSSD sky130_fd_pr__nfet_01v8 L=2 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XD2P d2 d1 VCCD VCCD sky130_fd_pr__pfet_01v8 L=2 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -55,8 +55,8 @@ XR3P renb ren VCCD VCCD sky130_fd_pr__pfet_01v8 L=0.35 W=1.68 ad=0.49 as=0.49 pd
 XR3N renb ren VSSD VSSD sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---- top plate and its reference: two identical NMOS switches ----
-* W/L = 0.84/0.5: 340 kOhm at ss, -40 C, VCCD 1.62 V (Vgs = 0.82 V with 0.8 V of body bias),
-* 3 us on 8.8 pF (20 time constants in 61 us); L = 0.5 um halves the subthreshold leakage of
+* W/L = 0.84/0.5: 170 kOhm at ss, -40 C, VCCD 1.62 V (Vgs = 0.82 V with 0.8 V of body bias),
+* 1.5 us on 8.8 pF (40 time constants in 61 us); L = 0.5 um halves the subthreshold leakage of
 * L = 0.15 um at 125 C while TOP swings away from VCM; drain and source areas given for the
 * junction leakage, which the matched switch on VCMS cancels
 XTS TOP st VCM VSSD sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26

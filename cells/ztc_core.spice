@@ -113,14 +113,19 @@ XCC2 VDDA PG sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
 
 * ---- start-up (design review R6): while the core is dead VREF5 = 0, MSUP pulls SU up, and MSU and
 * MSU2 sink a few uA from PG and PCAS, so the mirrors and their cascodes turn on. Once VREF5 passes about 0.8 V, MSUD holds SU at
-* VSSA and MSU is off. MSUP: six 0.42/20 PMOS in series (L 120 um) with gate at VREF5: about
-* 10-60 nA while alive (Vsg = VDDA - VREF5); MSU: 0.42/8, a few uA, so the surge stays small.
+* VSSA and MSU is off. MSUP: ten 0.42/20 PMOS in series (L 200 um) with gate at VREF5, the current
+* it leaves while alive (Vsg = VDDA - VREF5): six in series gave 93 nA at ff_hot, 3.6 V (startup
+* sim), ten about 0.6 of that; MSU: 0.42/8, a few uA, so the surge stays small.
 XSUP1 VDDA VREF5 U1 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
 XSUP2 U1 VREF5 U2 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
 XSUP3 U2 VREF5 U3 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
 XSUP4 U3 VREF5 U4 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
 XSUP5 U4 VREF5 U5 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
-XSUP6 U5 VREF5 SU VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
+XSUP6 U5 VREF5 U6 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
+XSUP7 U6 VREF5 U7 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
+XSUP8 U7 VREF5 U8 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
+XSUP9 U8 VREF5 U9 VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
+XSUP10 U9 VREF5 SU VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
 XSUD SU VREF5 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1
 XSU PG SU VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 nf=1
 * PCAS's diode takes its current from an M1 copy, so a dead core also holds the cascodes off

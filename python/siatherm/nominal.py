@@ -18,27 +18,12 @@ import sys
 import numpy as np
 
 from . import ngspice as ng
+from .fixture import afe_fixture
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 TOLERANCE_V = 1e-4
 
-BENCH = """
-.include levels/afe.spice
-VDDA vdda 0 3.3
-VCCD vccd 0 1.8
-VREF vrefadc 0 1.6
-VRS0 rsel0 0 0
-VRS1 rsel1 0 0
-VRS2 rsel2 0 1.8
-VT0 trim0 0 0
-VT1 trim1 0 0
-VT2 trim2 0 0
-VT3 trim3 0 0
-VT4 trim4 0 0
-VT5 trim5 0 1.8
-XAFE vdda vccd 0 vrefadc rsel0 rsel1 rsel2 trim0 trim1 trim2 trim3 trim4 trim5
-+ vtemp vcm vref5 vref18 ibout afe
-VIBO ibout 0 1.0
+CONTROL = """
 .control
 set wr_singlescale
 set wr_vecnames
@@ -73,7 +58,8 @@ def cells_netlist():
 
 def generate():
     deck = ("* Siatherm nominal transfer, typical corner\n" + ng.header("tt", "typical") +
-            ".temp 27\n" + cells_netlist() + BENCH)
+            ".temp 27\n" + cells_netlist() + ".include levels/afe.spice\n" +
+            afe_fixture(3.3, 1.8) + CONTROL)
     out, files = ng.run(deck, outputs=["transfer.txt"], sourcepath=ROOT)
     figs = ng.figures(out)
     if "trim_step_v" not in figs:

@@ -2,7 +2,7 @@
 
 Each design failure met, with its cause and its fix, newest last within a block. Figures name the
 run that made them: `signoff sim signoff/siatherm.toml BENCH --corner C` (a "sim" below), or the
-ZTC sweep (`make ztc`, docs/ztc-table.md).
+ZTC sweep ("ZTC sweep of the Siatherm core", `make ztc`).
 
 ## ZTC sweep and core sizing (ztc_core)
 
@@ -43,3 +43,105 @@ ZTC sweep (`make ztc`, docs/ztc-table.md).
    folding sources 0.20 V and the NMOS mirror 0.13 V, at their saturation voltages. Fix: weaker
    cascode-bias diodes (W/L 1/8): 0.38 V and 0.23 V of headroom, 75 dB at tt, 77 dB at ss_cold,
    73 dB at ff_hot (op1_loop sims).
+
+## trim_dac and the trim step
+
+8. **The TRIM step was 5.16 mV, not 3.5 mV.** Cause: trim_dac's reference came from a PMOS copy
+   of W 1.79 um next to mirror units of W 8 um; the two widths fall in different model bins of
+   pfet_g5v0d10v5, and the copy gave 1.5 times its width ratio (nominal transfer at tt). Fix: the
+   reference is one unit's width in four series units (L 16 um), all in the unit's bin, divided
+   by 16 in trim_dac: 3.60 mV a step (nominal transfer, `make nominal`).
+
+## op3, vref_div and the sampling phase
+
+9. **VTEMP sat at 0.89 V at 25 C.** Cause: with G = 4 and the divider's tap at 28/64, VX = 0.70 V;
+   VTEMP(25 C) = 5 VX - 4 VSB then left only 0.1 V below the 1.5 V ceiling. A 64-unit string moves
+   VTEMP 125 mV a tap, too coarse to centre it at every corner. Fix: 128 units, VX at tap 53:
+   VTEMP(25 C) 0.654 V at tt, window 0.137-1.414 V over the corners (tempco sims).
+10. **VTEMP fell to 0.02 V while sampling and had not settled when sampling ended.** Cause: VX and
+   VCM shared one string; the array's top plate, charged from VCM as sampling starts, pulled VCM
+   0.14 V and VX 0.12 V with it, and VTEMP = 5 VX - 4 VSB carried that five times over into the
+   same array: a loop that held VTEMP away for tens of microseconds (chain sim at tt, 25 C: codes
+   152, 92, 62 for one temperature). Fix: two strings from VREFADC, one for VX and one for VCM
+   (3.9 uA in all at tt); the chain then gives 104, 104, 104 against an ideal 104.
+
+## Start-up
+
+11. **The core stayed dead with the start-up pulling PG to 0 V.** Cause: the cascode bias PCAS
+   takes its current from an M1 copy, so with the core dead PCAS sat 0.3 V below VDDA and held
+   every cascode off (startup sim at tt: PG 0 V, PCAS 2.71 V, VREF5 0.43 V). Fix: a second
+   start-up device pulls PCAS down with PG; all runs start, the residual current is 21-37 nA.
+12. **The control run without a start-up came alive.** Cause: the first stuck state was forced by
+   a 1 ns step of every rail, and the step's coupling kicked the core out of it. Fix: the stuck
+   states are forced by .ic (PG at VDDA, VREF5, N2, VREF18 at 0 V) while the operating point is
+   found (the stuck bench); with the start-up held off the core then stays dead (VREF5 0.014 V).
+13. **Open: the thin side of sar_limiter rises 0.6-0.7 V above VCCD for about a microsecond while
+   VCCD ramps in 1 us with VDDA on** (startup sim at ss_cold: 1.73 V at VCCD = 1.04 V). Cause: the
+   limiter's output is high-impedance then, and the thin clamp's n-well, on VCCD, couples it up.
+   The absolute level stays under the 1.98 V of the highest VCCD. Pending.
+
+## Benches (ngspice control language)
+
+14. **Figures went missing across analyses.** Cause: each analysis in a .control block is a plot of
+   its own, so a vector made after one `op` is gone after the next; and `>` or `<` in a `let` line
+   is output redirection. Fix: values cross analyses as variables (`set`), comparisons use `gt`
+   and `lt`, and corner parameters reach the control block through `.csparam`.
+
+## op2, op3, vref_div (first cut by a helper; summarised)
+
+15. op2 with op3's Rg tied to an ideal 0.7 V could not source 7.6 uA at 1.2 V / the load is the
+   real op3, where INV follows VSB: op2 sources at most 4.8 uA.
+16. A plain two-stage op2 gave 69-73 dB / folded-cascode first stage, 91-116 dB.
+17. op2's gain fell to 73.6 dB at ff_hot with a cascode in triode / two stacked diodes for its
+   bias and a 40/4 output device.
+18. Offset sigma 0.89 mV with sinks written as m=4 (one mismatch draw) / separate instances,
+   0.50 mV.
+19. A tail of 1.27 uA, not 1.5: W 1 and W 4 mirror devices in different model bins / equal units.
+20. Rz 60 kOhm gave a 9.5 dB gain margin at ss_cold / Cc 5 pF, Rz 30 kOhm: 18.6 dB.
+21. L = 32 um has no model (the g5v0d10v5 bins stop at 20 um) / L 20 um and stacks.
+
+## sar_comp, sar_dac, sar_limiter, lvlshift (first cut by a helper; summarised)
+
+22. The comparator offset read -5 mV / a first-crossing measure caught nanosecond glitches while
+   the latch resolved; the offset now comes from the time OUT spends low over a slow ramp.
+23. The operating point left the set-reset latch metastable, 31 uA of crowbar current / .ic on the
+   latch nodes.
+24. Minimum-length thin PMOS leaked 0.15 uA each at ff, 125 C / every thin PMOS at L >= 0.35 um.
+25. The comparator's nodes under its 320 um^2 pair rose 0.65 V above VCCD / 1.4 pF gate
+   capacitors there: under 0.1 V, offset sigma 0.30 mV, resolution 200 ns.
+26. A constant bleed on the limiter output cost 2 mV at 1.5 V in / a thin PMOS bleed referenced to
+   VCCD: 0.06-0.54 mV.
+27. The first droop figure compared TOP at 0.14 V, where the comparator's gate charge differs /
+   droop is taken where TOP is near VCMS.
+28. Bottom-plate nodes b7.. shorted to pins B7.. (SPICE ignores case) / renamed bot7...
+29. Open: lvlshift holds its last state when VCCD drops after both rails were on; with no static
+   current nothing on the VDDA side senses VCCD. Power-up with VDDA first is defined (Y low).
+   Pending (a VCCD-good detector).
+
+## sar_ctrl and its co-simulation (first cut by a helper; summarised)
+
+30. After mapping, check -assert found 19 undriven outputs / `read_liberty -lib` first.
+31. The mapper took low-power isolation cells and the smallest drives / `lpflow_*` and `*_0`
+   excluded.
+32. A testbench wait with no limit hung on a fault / every wait has a limit, so every case reports.
+33. A fault that left B set during SAMPLE went unseen / the testbench checks B = 0 while sampling.
+34. With the Icarus image missing, ngspice only warns and runs with outputs stuck low / the benches
+   check that SAMPLE rose and quit non-zero.
+35. A second transient in one ngspice process fails: an Icarus image runs once a process / one
+   transient a deck where sar_ctrl is co-simulated.
+
+## After the first full run
+
+36. **The start-up's residual current reached 93 nA at ff_hot (3.6 V), near its 100 nA bound.**
+   Cause: its pull-up stack sees Vsg = VDDA - VREF5, 2.3 V at 3.6 V. Fix: ten 0.42/20 devices in
+   series, not six: 55 nA at ff_hot (startup sim and full run).
+37. **Open: the TRIM step drifts 4.8-7.3 % between -40 and 125 C** (trim bench, full run). Cause:
+   the step is I_U Rf with I_U a fixed share of the core current, which the sweep holds flat over
+   temperature (item 4), while Rf follows res_high_po's +514 ppm/C; the two no longer cancel. At
+   TRIM codes far from 32 (7 at ff_hot, 52 at ss_cold) this costs up to about 0.9 C at the ends and
+   is most of why the trim error reaches 2.08 C (limit 3; the stretch 2 C is missed in 2 of 60
+   runs). A fix is a trim unit current of a ZTC voltage over a like resistor, (VREF5 / Rt) / k, so
+   that a step is VREF5 Rf / (k Rt); not built yet.
+38. **A stretch row cannot stand on the pending list.** Cause: signoff fails a pending row under
+   which nothing fails, and a stretch row never fails (tried on a scratch configuration). Fix: the
+   stretch miss (trim error 2.08 C against 2 C) is stated in the README and here, not in pending.
