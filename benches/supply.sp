@@ -1,6 +1,7 @@
 Siatherm supply: VTEMP at VDDA 3.0 and 3.6 V at the row's temperature, RSEL 4 and TRIM 32
 * Specification row supply: |VTEMP(3.6 V) - VTEMP(3.0 V)| divided by the slope that this run
 * measures (-40 and 125 C endpoints at the corner's VDDA). The row's temperature is the deck's .temp.
+* alive (design review R6): VREF5 and I/4 inside their windows at both 3.0 and 3.6 V.
 .include levels/afe.spice
 
 VDDA vdda 0 {vdd}
@@ -28,10 +29,14 @@ alter VDDA = 3.0
 op
 set v30 = "$&v(vtemp)"
 set a30 = "$&v(vref5)"
+let al30 = (v(vref5) gt 1.2) * (v(vref5) lt 1.6) * (i(vibo) gt 0.75e-6) * (i(vibo) lt 2e-6)
+set al30s = "$&al30"
 alter VDDA = 3.6
 op
 set v36 = "$&v(vtemp)"
 set a36 = "$&v(vref5)"
+let al36 = (v(vref5) gt 1.2) * (v(vref5) lt 1.6) * (i(vibo) gt 0.75e-6) * (i(vibo) lt 2e-6)
+set al36s = "$&al36"
 alter VDDA = $vdd0
 dc temp -40 125 5
 * 34 points: index 0 is -40 C, index 33 is 125 C
@@ -51,5 +56,7 @@ echo "dvtemp_mv = $&dvm"
 echo "dvref5_mv = $&dv5"
 echo "slope_mv_c = $&slopem"
 echo "shift_c = $&shift"
+let alive = $al30s * $al36s
+echo "alive = $&alive"
 .endc
 .end
