@@ -116,7 +116,7 @@ One bench at one corner while designing, and the whole sign-off:
 `make rtl` builds sar_ctrl's Icarus image for the co-simulation; `make ztc` regenerates the ZTC
 sweep ("ZTC sweep of the Siatherm core") and `make nominal` the nominal transfer.
 CI runs `.ci/run`: it installs what it uses, runs `make test`, then `signoff run` and prints
-`signoff/pending`. On a fresh clone with 8 cores it took 15.5 minutes (2026-12-23), with the
+`signoff/pending`. On a fresh clone with 8 cores it took 16.8 minutes (2026-12-23), with the
 same figures as the run above.
 
 ## Tools
