@@ -43,7 +43,8 @@ XRS1A S1 S1A VSSA sky130_fd_pr__res_high_po_0p35 L=4.47
 XRS1B S1A S0 VSSA sky130_fd_pr__res_high_po_0p35 L=4.47
 XRS0A S0 VREF18 VSSA sky130_fd_pr__res_high_po_0p35 L=4.47
 * RSEL switches: thick NMOS, gate at VDDA when on; the segments sit near 0.85 V, so Vgs is about
-* 2.1 V at 3.0 V. W/L 120: Ron about 40 Ohm at ss, -40 C, 3.0 V (< 0.1 % of R, design review R7).
+* 2.1 V at 3.0 V. W/L 120, for Ron well under 0.1 % of R at ss, -40 C, 3.0 V (design review R7;
+* a hand estimate from the drive, not yet printed by a bench).
 * Junction areas given: 0.29 um diffusion either side of the fingers, leakage at 125 C counted.
 XSW2 S2 RS2B S1 VSSA sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=6 ad=17.4 as=20.3 pd=69 ps=81
 XSW1 S1 RS1B S0 VSSA sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=6 ad=17.4 as=20.3 pd=69 ps=81

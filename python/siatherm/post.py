@@ -52,13 +52,7 @@ def tempco(path):
     return figs
 
 
-def supply(path):
-    tb = ex.read_table(path, columns=["temp-sweep", "v(vtemp)"])
-    slope = ex.endpoint_slope(tb["temp-sweep"], tb["v(vtemp)"])
-    return {"slope_mv_c": slope * 1e3}
-
-
-BENCHES = {"tempco": ("tempco.txt", tempco), "supply": ("supply.txt", supply)}
+BENCHES = {"tempco": ("tempco.txt", tempco)}
 
 
 def main(argv):

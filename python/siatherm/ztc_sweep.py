@@ -172,11 +172,6 @@ def main(out=sys.stdout):
         if I_WINDOW_UA[0] <= tt[6] <= I_WINDOW_UA[1] and worst_d <= DRIFT_MAX:
             ok.append((worst_inl, worst_d, w1, w2, lr, rows))
     ok.sort(key=lambda r: (round(r[0], 3), r[1]))
-    dump = os.environ.get("SIATHERM_SWEEP_DUMP")
-    if dump:
-        with open(dump, "w") as f:
-            for w1, w2, lr, rows in results:
-                f.write(f"{w1} {w2} {lr} " + " ".join(f"{r[2]:.0f}/{r[3]:.3f}/{r[6]:.2f}" for r in rows) + "\n")
     for worst_inl, worst_d, w1, w2, lr, rows in ok[:10]:
         tt = rows[0]
         p(f"| {w1:.2f} | {w2:.2f} | {lr} | {worst_d:.0f} | {worst_inl:.3f} | {tt[6]:.2f} | {tt[8] / tt[7]:.3f} |")

@@ -19,12 +19,12 @@ VDDA into IB. trim_dac takes its reference current (about 0.22 uA) the same way 
 
 | block | ports | levels | budget |
 |---|---|---|---|
-| ztc_core | VDDA VSSA PG N2 VREF5 VREF18 VSENSE IBOUT IB1 IB2 IB3 ITR RS0 RS1 RS2 RS0B RS1B RS2B | PG: mirror gate driven by op1; VREF5 1.30-1.37 V, VREF18 0.78-0.84 V, VSENSE 0.50-0.83 V falling 1.75 mV/C; RSx/RSxB VDDA-level selects | about 14 uA by its branch currents (not measured apart) |
+| ztc_core | VDDA VSSA PG N2 VREF5 VREF18 VSENSE IBOUT IB1 IB2 IB3 ITR RS0 RS1 RS2 RS0B RS1B RS2B | PG: mirror gate driven by op1; VREF5 1.30-1.37 V, VREF18 0.78-0.84 V, VSENSE 0.50-0.83 V falling 1.75 mV/C; RSx/RSxB VDDA-level selects | its branches: 2 I, I/4 for Ms, three I/4 bias copies, I/4 for IBOUT and for PCAS, 0.22 uA for ITR (not measured apart; the whole macro's current is the power bench's) |
 | op1 | VDDA VSSA INP INN OUT IB | INP = N2, INN = VREF5 (about 1.33 V), OUT = PG (about VDDA - 1.2 V) | 8 uA |
 | op2 | VDDA VSSA INP INN OUT IB | unity buffer of VSENSE (0.3-1.2 V range), OUT = VSB | 10 uA |
 | op3 | VDDA VSSA VX VSB INV OUT IB | VTEMP = (1 + G) VX - G VSB + I_TRIM Rf, G = Rf/Rg = 4 (2 and 8 like units); INV is the Rf-Rg node where trim_dac sinks I_TRIM; OUT = VTEMP 0.1-1.5 V into sar_limiter and sar_dac (about 10 pF while sampling) | 20 uA with Rf-Rg |
 | vref_div | VREFADC VSSA VX VCM | two strings: VX = VREFADC x 53/128 = 0.6625 V, VCM = VREFADC/2 = 0.8 V | 3.9 uA from VREFADC (limit 5), reported apart |
-| trim_dac | VDDA VSSA ITR T0 T1 T2 T3 T4 T5 T0B T1B T2B T3B T4B T5B OUT DUMP | sinks I_TRIM = TRIM x I_U (I_U = ITR/16, 13.7 nA; a step is 3.6 mV) from OUT (op3's INV), the rest of 63 I_U into DUMP (VDDA); Tx/TxB VDDA-level | 1.1 uA |
+| trim_dac | VDDA VSSA ITR T0 T1 T2 T3 T4 T5 T0B T1B T2B T3B T4B T5B OUT DUMP | sinks I_TRIM = TRIM x I_U (I_U = ITR/16, 13.7 nA; a step is 3.6 mV) from OUT (op3's INV), the rest of 63 I_U into DUMP (VDDA); Tx/TxB VDDA-level | 0.22 uA + 63 I_U, about 1.1 uA by those currents (not measured apart) |
 | lvlshift | VDDA VCCD VSSA A Y YB | A at VCCD level; Y = A and YB = not A at VDDA level; no static current; Y low while VCCD is off | nine copies, 1 uA in all |
 
 ## Converter (VCCD, VREFADC)

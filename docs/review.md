@@ -14,7 +14,7 @@ signoff/siatherm.toml` as CI runs it (the full run of 2026-12-23, 06:54-07:11 UT
 | R4 trim through the 8-bit code loses up to 1 C | the trim bench searches the code edge on VTEMP (alter in one run) and prints err_c, the error before trim, the code chosen and the step's drift; sar_comp prints its offset over 20 seeds | err_c after trim over 20 seeds: 0.86 / 2.08 / 2.07 C worst at tt / ss_cold / ff_hot (full run; limit 3, stretch 2 missed in 2 of 60 runs). The TRIM step is 3.60 mV (0.51 C) at 25 C but drifts 4.8-7.3 % between -40 and 125 C (step_drift_pct): Rf follows R's temperature coefficient while the core current is held flat, so far-from-mid codes lose up to about 0.9 C at the ends; the plan's 0.3 C for it is not met (Siatherm design notes, item 37). Comparator offset sigma 0.30 mV over 20 seeds (sar_comp, full run) |
 | R5 VTEMP above 1.8 V on thin-oxide switches | sar_limiter; startup prints the highest thin-side voltage in both supply orders, and its excess over VCCD | highest thin-side voltage 1.64 V (startup, ss_cold) and 1.98 V with the input at 3.6 V and VCCD 1.98 V (limiter, ff_hot): inside the 1.98 V of the highest VCCD. Not met: for about a microsecond while VCCD ramps in 1 us with VDDA on, the thin side stands 0.51-0.80 V above VCCD (thin_over_vccd_v, pending) |
 | R6 benches blind to a dead core | tempco, supply, chain, power and trim print alive; startup covers ramps, orders and a dip; stuck forces stuck states by .ic at RSEL 0, 4, 7 with a control run that stays dead | alive = 1 in tempco, trim (60 runs), chain (9 runs) and power, and in supply at 3.0 and 3.6 V (signoff sim supply at ss_cold; every corner in CI's run); the core starts after 1 us and 10 ms ramps, both supply orders and the dip, and leaves the .ic stuck state at RSEL 0, 4, 7, at every corner; with the start-up held off it stays dead (VREF5 0.014 V at tt). Two stuck states were found and fixed on the way (Siatherm design notes, items 11-12) |
-| R7 RSEL switches with 0.15-0.18 V overdrive | the switched segments sit at R's M2 end (about 0.85 V): 2.1 V of gate drive at 3.0 V; W/L 120 each; tempco prints the VTEMP step per RSEL code at RSEL 0, 3, 5, 7 | RSEL steps of VTEMP at 25 C are even: 5.6-6.6 mV a code at RSEL 0, 3, 5, 7 over the corners (tempco, full run). The switch's Ron was not printed as a figure; by hand from the kit's parameters it is about 40 Ohm (< 0.1 % of R). Leakage at 125 C is not yet stated |
+| R7 RSEL switches with 0.15-0.18 V overdrive | the switched segments sit at R's M2 end (about 0.85 V): 2.1 V of gate drive at 3.0 V; W/L 120 each; tempco prints the VTEMP step per RSEL code at RSEL 0, 3, 5, 7 | RSEL steps of VTEMP at 25 C are even: 5.6-6.6 mV a code at RSEL 0, 3, 5, 7 over the corners (tempco, full run). Not yet shown: no bench prints the switch's Ron at ss, -40 C, 3.0 V against 0.1 % of R, nor its leakage at 125 C (pending, rsel-switch-ron) |
 | R8 top-plate droop at 125 C | VCMS is VCM sampled behind a switch like the top plate's, on a like capacitance; sar_dac prints droop_lsb at 125 C | droop 0.013-0.030 LSB at 125 C (sar_dac, full run; budget 0.2) |
 | R9 no headroom for a PMOS-input op1 at 3.0 V | op1 has an NMOS input pair and wide-swing cascodes; op1_loop prints op1's tail, folding and mirror headroom and the core mirror's at every corner | at ss_cold (3.0 V, -40 C): op1's tail Vds 0.30 V, folding sources' Vsd 0.31 V, NMOS mirror Vds 0.19 V, the core mirror's Vsd 0.16 V (op1_loop, full run); op1 gain 77 dB there, phase margin 69.9 deg. The core mirror's 0.16 V is near its saturation voltage at -40 C: the least margin in the core |
 | issue 4, case 1: the code misses +-3 C while the trim row passes | the trim bench also prints code_err_c: the ideal converter's code after trim, decoded at the code's centre through the nominal transfer, at -40, 25 and 125 C; a project row holds it to 3 C over 20 seeds at every corner. Not yet judged: the real converter's own error (chain's ideal_err_lsb covers it at nominal devices only) | code_err_c 1.08 / 1.95 / 2.38 C worst at tt / ss_cold / ff_hot over 20 seeds (full run; row trim_code_error, bound 3). VTEMP's own share (err_c) is up to 2.08 C, so the plan's 2.1 C for VTEMP is just met. Still open: the real converter's error over mismatch (pending, converter-code-accuracy) |
