@@ -5,7 +5,7 @@ $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the cells) with lev
 runs it once in $SIGNOFF_DIR, so the mismatch sample holds across every operating point:
   1. VTEMP at -40, 25 and 125 C at TRIM 32: the error before trim.
   2. At 25 C, TRIM 0..63 one after another (alter in one run): the code-edge search (design review
-     R4). The edge is the lower edge of the ideal converter's code nearest the nominal VTEMP(25 C);
+     R4), in the deck; the tested Python rule, extract.trim_from_edge, must pick the same TRIM. The edge is the lower edge of the ideal converter's code nearest the nominal VTEMP(25 C);
      the part's edge lies half a TRIM step below the first TRIM whose code reaches it, and the trim
      moves the part by the distance between its edge and the nominal part's.
   3. VTEMP at -40, 25 and 125 C at the chosen TRIM, read back to temperature through the nominal
@@ -164,6 +164,18 @@ def main():
         print(out[-3000:], file=sys.stderr)
         print(f"trim: the simulation failed (exit {p.returncode}; missing {', '.join(missing) or 'nothing'})",
               file=sys.stderr)
+        return 1
+    # The search ran in ngspice's control language, so that one mismatch sample holds; the tested
+    # Python rule (extract.trim_from_edge) must choose the same TRIM from the same 64 values.
+    searched = {k: r.get(f"search_{k}") for k in range(64)}
+    if None in searched.values():
+        print("trim: the search printed fewer than 64 TRIM codes", file=sys.stderr)
+        return 1
+    codes = {k: ex.ideal_code(v, VREF) for k, v in searched.items()}
+    trim_py = ex.trim_from_edge(codes, edge_code, k_nom)
+    if trim_py != int(r["trim"]):
+        print(f"trim: the deck chose TRIM {int(r['trim'])} and extract.trim_from_edge {trim_py} from the "
+              "same search: the two rules differ", file=sys.stderr)
         return 1
     read = lambda v: ex.temp_from_v(t_nom, v_nom, v)
     err_before = {t: read(r[f"before_{t}"]) - t for t in TEMPS}
