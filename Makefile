@@ -4,9 +4,9 @@
 #   make test                the tests: Python extraction, sar_ctrl's testbench, the nominal transfer
 #   make bench BENCH=tempco CORNER=tt [AT=temp=25]   one bench at one corner (signoff sim)
 #   make signoff             the whole sign-off, `signoff run signoff/siatherm.toml`
-#   make ztc                 regenerate the ZTC sweep table (docs/ztc-table.md)
+#   make ztc                 regenerate the ZTC sweep table (doc/ztc-table.md)
 #   make nominal             regenerate the nominal transfer (data/nominal-transfer.csv)
-#   make plots               redraw docs/vtemp.png and docs/vref.png from the last sign-off run
+#   make plots               redraw doc/vtemp.png and doc/vref.png from the last sign-off run
 #   make rtl, rtl-test, synth-check   sar_ctrl (mk/rtl.mk)
 
 PYTHON   ?= python3
@@ -27,7 +27,7 @@ run: rtl
 test: pytest rtl-test nominal-check
 
 pytest:
-	cd python && $(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 nominal:
 	$(PYTHON) -m siatherm.nominal data/nominal-transfer.csv
@@ -42,10 +42,10 @@ signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
 
 plots:
-	$(PYTHON) -m siatherm.plots build/signoff/siatherm docs
+	$(PYTHON) -m siatherm.plots build/signoff/siatherm doc
 
 ztc:
-	$(PYTHON) -m siatherm.ztc_sweep > docs/ztc-table.md
+	$(PYTHON) -m siatherm.ztc_sweep > doc/ztc-table.md
 
 clean:
 	rm -rf build

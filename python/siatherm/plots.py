@@ -3,7 +3,7 @@
     python3 -m siatherm.plots build/signoff/siatherm docs   (`make plots`, after `make signoff`)
 
 Reads spec/tempco/CORNER/tempco.txt of the run for tt, ss_cold and ff_hot and writes
-docs/vtemp.png (VTEMP against temperature, RSEL 4 and TRIM 32) and docs/vref.png (VREF5, VREF18 and
+doc/vtemp.png (VTEMP against temperature, RSEL 4 and TRIM 32) and doc/vref.png (VREF5, VREF18 and
 VSENSE). The PNGs are generated files: committed with this generator, never edited.
 """
 import os

@@ -9,7 +9,7 @@
    temperature from -40 to 125 C in 5 C steps and the box drift of VREF5 is taken at each corner.
    The size with the smallest worst-case drift over the corners is chosen.
 
-Run: python3 -m siatherm.ztc_sweep > docs/ztc-table.md   (from python/ on PYTHONPATH; `make ztc`)
+Run: python3 -m siatherm.ztc_sweep > doc/ztc-table.md   (from python/ on PYTHONPATH; `make ztc`)
 Each ngspice run is one thread; runs go in parallel on the cores (SIATHERM_JOBS, default 2).
 """
 import os

@@ -93,7 +93,7 @@ temperature) takes about 60 s.
 | decoded ideal code after trim (issue 4, case 1) | <= 3 °C | 2.38 °C (ff_hot, sample 8) | met |
 | sar_ctrl testbench / co-simulation | 0 failures / 0 LSB | 0 of 152 cases / 0 LSB | met |
 
-The curves of that run: docs/vtemp.png (VTEMP at the three corners) and docs/vref.png (VREF5,
+The curves of that run: doc/vtemp.png (VTEMP at the three corners) and doc/vref.png (VREF5,
 VREF18, VSENSE), drawn by `make plots` (python/siatherm/plots.py).
 
 ## Commands
@@ -137,5 +137,5 @@ on the pending list, which is not a sign-off.
 | rtl/ | sar_ctrl in SystemVerilog and its testbench; mk/rtl.mk builds them |
 | python/siatherm | the ZTC sweep, the extraction of the rows' figures, the nominal transfer |
 | signoff/ | the sign-off configuration, the locked limits (a copy), the pending list |
-| docs/ | blocks and pins, the ZTC table, design notes, the review table |
+| doc/ | blocks and pins, the ZTC table, design notes, the review table |
 | data/ | the nominal transfer (generated) |
