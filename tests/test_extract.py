@@ -149,7 +149,7 @@ def test_truncated_nominal_transfer_fails(tmp_path):
 
 
 def test_committed_nominal_transfer_reads():
-    root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     t, v, step = nominal.read(os.path.join(root, "data", "nominal-transfer.csv"))
     assert len(t) == 34 and t[0] == -40 and t[-1] == 125
     assert np.all(np.diff(v) > 0)
