@@ -20,6 +20,7 @@ export PYTHONPATH := $(CURDIR)/python
 .PHONY: run test pytest nominal nominal-check bench signoff ztc plots clean
 
 include mk/rtl.mk
+include mk/layout.mk
 
 run: rtl
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt --at temp=25
