@@ -12,6 +12,7 @@ limiter bench: sar_limiter (thin-side clamp, pass error, settling) and lvlshift 
 *                        (1 kOhm, the sampling gate) onto OUT, IN = 1.5 V, VCCD = 1.62 V
 *   ls_y_vccd_off_v      highest Y of the two level shifters (A tied high and low) while VCCD is off
 *                        and VDDA is on, in either order; ls_yb_vccd_off_v their lowest YB
+*   ls_y_vccd_drop_v     Y of the A-high copy from 20 us after VCCD drops to 0 V with VDDA on
 *   ls_ok                1 when Y and YB follow A (Y within 10 % of a rail, the right one) at the
 *                        corner's rails and at VDDA = 3.6 V with VCCD = 1.62 V (weakest pull-down)
 *   idd_limiter_ua       sar_limiter's current from VDDA and IN (op3) at IN = 1.5 V, VCCD = 1.62 V
@@ -176,5 +177,16 @@ echo "ls levels (A high / A low): corner rails y=$y_ah/$y_al yb=$yb_ah/$yb_al; 3
 echo "ls_ok = $&ls_ok"
 echo "idd_ls_ua = $idd_ls_ua"
 echo "idd_ls9_ua = $idd_ls9_ua"
+
+* ---- 5: VCCD drops after both rails were on, A high on the first copy ----
+alter @VA[pwl] = [ 0 $vdd 1 $vdd ]
+alter @VC[pwl] = [ 0 $vcc 40u $vcc 41u 0 ]
+alter @VAPU[pwl] = [ 0 1 1 1 ]
+save v(y1) v(yb1) v(vccd)
+tran 20n 100u
+meas tran yhigh find v(y1) at=39u
+meas tran ydrop max v(y1) from=60u to=100u
+echo "ls_y_before_drop_v = $&yhigh"
+echo "ls_y_vccd_drop_v = $&ydrop"
 .endc
 .end

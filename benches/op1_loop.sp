@@ -1,8 +1,9 @@
-Siatherm op1_loop: loop gain of the closed core (ztc_core with op1) at RSEL 0, 4 and 7
-* Architecture plan, Blocks 2: op1 gain >= 60 dB; core loop phase margin >= 60 deg at tt and
-* >= 45 deg at every corner and at RSEL 0 and 7. Design review R9: op1's headroom at 3.0 V, -40 C.
+* ============================================================================
+* op1_loop: stability and headroom of the core loop
+* ============================================================================
 * The loop is broken at op1's inputs, which are gates: DC closes through 1 GH, AC is injected on
-* INP with INN held, and T = -(v(n2) - v(vref5)) / v(inj) is the loop gain.
+* INP with INN held, and T = -(v(n2) - v(vref5)) / v(inj) is the loop gain. VREF5 and VREF18 are
+* pins: the loaded runs put their load limit, 10 pF, on one or both.
 VDDA vdda 0 {vdd}
 * RSEL selects at VDDA levels (lvlshift's outputs): RSEL 4 = 100b
 VRS0 rs0 0 0
@@ -20,9 +21,13 @@ VITR itr 0 0.6
 VIBO ibout 0 1.0
 L1 n2 ip 1G
 L2 vref5 in 1G
-C1 ip inj 1G
-C2 in 0 1G
+C1 ip inj 1
+C2 in 0 1
 VINJ inj 0 dc 0 ac 1
+
+* ---- pin loads, off until the loaded runs ----
+CL5  vref5  0 1f
+CL18 vref18 0 1f
 
 .control
 save v(inj) v(n2) v(vref5) v(ip) v(in) v(pg) i(vibo) v(xop1.tail) v(xop1.fa) v(xop1.fb) v(xop1.na) v(xop1.nb) v(xop1.xa) v(vdda) v(xcore.c1a) v(xcore.c2a) v(xcore.pcas)
@@ -94,7 +99,41 @@ meas ac ugf7 when tdb7=0
 meas ac ph7 find tph7 when tdb7=0
 let pm7 = 180 + ph7
 echo "pm_rsel7_deg = $&pm7"
-let pm7v = pm7
+set pm7s = "$&pm7"
+
+* ---- RSEL 4, pins loaded: both, VREF18 alone, VREF5 alone ----
+alter VRS0 = 0
+alter VRS1 = 0
+alter VRS0B = $vdds
+alter VRS1B = $vdds
+alter VRS2B = 0
+alter CL5 = 10p
+alter CL18 = 10p
+ac dec 20 0.01 100Meg
+let tl = -(v(n2) - v(vref5))/v(inj)
+meas ac phl find vp(tl) when vdb(tl)=0
+let pml = 180 + 180/pi*phl
+echo "pm_load_both_deg = $&pml"
+set pmls = "$&pml"
+alter CL5 = 1f
+ac dec 20 0.01 100Meg
+let tm = -(v(n2) - v(vref5))/v(inj)
+meas ac phm find vp(tm) when vdb(tm)=0
+let pmm = 180 + 180/pi*phm
+echo "pm_load_vref18_deg = $&pmm"
+set pmms = "$&pmm"
+alter CL5 = 10p
+alter CL18 = 1f
+ac dec 20 0.01 100Meg
+let tn = -(v(n2) - v(vref5))/v(inj)
+meas ac phn find vp(tn) when vdb(tn)=0
+let pmn = 180 + 180/pi*phn
+echo "pm_load_vref5_deg = $&pmn"
+
+* ---- worst of every run ----
+let pm7v = $pm7s
+let pmlv = $pmls
+let pmmv = $pmms
 let pmmin = $pm4s
 let pm0v = $pm0s
 if pm0v < pmmin
@@ -102,6 +141,15 @@ if pm0v < pmmin
 end
 if pm7v < pmmin
   let pmmin = pm7v
+end
+if pmlv < pmmin
+  let pmmin = pmlv
+end
+if pmmv < pmmin
+  let pmmin = pmmv
+end
+if pmn < pmmin
+  let pmmin = pmn
 end
 echo "pm_min_deg = $&pmmin"
 .endc

@@ -1,24 +1,10 @@
-Siatherm supply: VTEMP at VDDA 3.0 and 3.6 V at the row's temperature, RSEL 4 and TRIM 32
-* Specification row supply: |VTEMP(3.6 V) - VTEMP(3.0 V)| divided by the slope that this run
-* measures (-40 and 125 C endpoints at the corner's VDDA). The row's temperature is the deck's .temp.
-* alive (design review R6): VREF5 and I/4 inside their windows at both 3.0 and 3.6 V.
-.include levels/afe.spice
-
-VDDA vdda 0 {vdd}
-VCCD vccd 0 {vccd}
-VREF vrefadc 0 1.6
-VRS0 rsel0 0 0
-VRS1 rsel1 0 0
-VRS2 rsel2 0 {vccd}
-VT0 trim0 0 0
-VT1 trim1 0 0
-VT2 trim2 0 0
-VT3 trim3 0 0
-VT4 trim4 0 0
-VT5 trim5 0 {vccd}
-XAFE vdda vccd 0 vrefadc rsel0 rsel1 rsel2 trim0 trim1 trim2 trim3 trim4 trim5
-+ vtemp vcm vref5 vref18 ibout afe
-VIBO ibout 0 1.0
+* ============================================================================
+* supply: VTEMP at VDDA 3.0 and 3.6 V
+* ============================================================================
+* |VTEMP(3.6 V) - VTEMP(3.0 V)| divided by the slope that this run measures (-40 and 125 C
+* endpoints at the corner's VDDA), at the row's temperature. alive: VREF5 and I/4 inside their
+* windows at both 3.0 and 3.6 V.
+.include afe_fixture.spice
 
 .control
 save v(vtemp) v(vref5) i(vibo) v(vdda)

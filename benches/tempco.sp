@@ -1,28 +1,10 @@
-Siatherm tempco: VTEMP, VREF5, VREF18 and VSENSE over -40..125 C, RSEL 4 and TRIM 32
-* Specification rows slope, window, nonlinearity and ZTC drift; design review R1, R2, R7.
-* The deck sweeps temperature itself (5 C steps) and ignores the corner's; rails from the corner.
-* It writes tempco.txt (wrdata with names) for the post script, which prints the row figures
-* (python/siatherm/post.py), and prints here VTEMP(25 C), the RSEL steps and the alive check.
-.include levels/afe.spice
-
-VDDA vdda 0 {vdd}
-VCCD vccd 0 {vccd}
-VREF vrefadc 0 1.6
-* RSEL = 4 (100b), TRIM = 32 (100000b), VCCD levels
-VRS0 rsel0 0 0
-VRS1 rsel1 0 0
-VRS2 rsel2 0 {vccd}
-VT0 trim0 0 0
-VT1 trim1 0 0
-VT2 trim2 0 0
-VT3 trim3 0 0
-VT4 trim4 0 0
-VT5 trim5 0 {vccd}
-XAFE vdda vccd 0 vrefadc rsel0 rsel1 rsel2 trim0 trim1 trim2 trim3 trim4 trim5
-+ vtemp vcm vref5 vref18 ibout afe
-* IBOUT's copy of I/4 into a 1 V load: the core-current probe
-VIBO ibout 0 1.0
-* the converter's sampling load is absent in DC
+* ============================================================================
+* tempco: VTEMP and the ZTC voltages over -40 to 125 C
+* ============================================================================
+* The deck sweeps temperature itself in 5 C steps and ignores the corner's. It writes tempco.txt
+* for the post script (python/siatherm/post.py), which prints slope, window, nonlinearity, box
+* drift and the bows, and prints here the RSEL steps of VTEMP at 25 C.
+.include afe_fixture.spice
 
 .control
 set wr_singlescale

@@ -42,8 +42,7 @@ def deck_text(header, netlist, edge_code, k_nom):
     return f"""* Siatherm trim bench
 .include {header}
 .include {netlist}
-.include {ROOT}/levels/afe.spice
-{afe_fixture('{vdd}', '{vccd}', VREF)}.control
+{afe_fixture()}.control
 save v(vtemp) v(vref5) i(vibo) v(vccd)
 * Every operating point is a plot of its own: values cross between them as variables ($name).
 * 1. before trim, TRIM 32

@@ -57,4 +57,10 @@ XMO OUT O1 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 L=4 W=40 nf=1 ad=30 as=30 pd=8
 XM7 OUT VPB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 L=16 W=176 nf=22 ad=72 as=72 pd=210 ps=210 ; 22 fingers of the PMOS unit = 5.5 uA: sources the load current (<= 4.8 uA when op3 rails low at VSB = 1.2 V)
 XCC O1 CZ sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 ; Cc = 5 pF: loop crossover 270-310 kHz, below the fold and mirror poles (2-3 MHz); PM 65-75 deg, GM above 18 dB
 XRZ CZ OUT VSSA sky130_fd_pr__res_high_po_0p35 L=29 ; Rz about 30 kOhm (above 1/gm of MO): Miller zero in the left half plane; more Rz buys phase but costs gain margin
+
+* ---- wire loads, 0.1 fF/um of estimated route ----
+CWFL      FL    VSSA  10f  ; 100 um, fold
+CWFR      FR    VSSA  10f  ; 100 um, fold
+CWO1      O1    VSSA  10f  ; 100 um, first stage out
+CWTAIL    TAIL  VSSA  8f   ; 80 um, pair sources
 .ends op2

@@ -71,4 +71,12 @@ XRF5 RF4 RF5 VSSA sky130_fd_pr__res_high_po_1p41 L=141.5 ; Rf unit 5 of 8
 XRF6 RF5 RF6 VSSA sky130_fd_pr__res_high_po_1p41 L=141.5 ; Rf unit 6 of 8
 XRF7 RF6 RF7 VSSA sky130_fd_pr__res_high_po_1p41 L=141.5 ; Rf unit 7 of 8
 XRF8 RF7 OUT VSSA sky130_fd_pr__res_high_po_1p41 L=141.5 ; Rf unit 8 of 8
+
+* ---- wire loads, 0.1 fF/um of estimated route ----
+CWFL      FL    VSSA  10f  ; 100 um, fold
+CWFR      FR    VSSA  10f  ; 100 um, fold
+CWO1      O1    VSSA  10f  ; 100 um, first stage out
+CWTAIL    TAIL  VSSA  8f   ; 80 um, pair sources
+CWINV     INV   VSSA  30f  ; 300 um along Rf and Rg
+CWRF      RF4   VSSA  15f  ; 150 um, Rf string
 .ends op3

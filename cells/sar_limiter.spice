@@ -35,4 +35,9 @@ XNQ3 nq2 VCCD nq3 VSSA sky130_fd_pr__nfet_g5v0d10v5 L=20 W=0.42 ad=0.12 as=0.12 
 XNQ4 nq3 VCCD VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 L=20 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMQR vgp vgp VCCD VCCD sky130_fd_pr__pfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQB VSSA vgp OUT VCCD sky130_fd_pr__pfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- wire loads, 0.1 fF/um of estimated route ----
+CWVG      vg    VSSA  10f  ; 100 um, pass gate
+CWVGP     vgp   VSSA  5f   ; 50 um, clamp gate
+CWPB      pb    VSSA  5f   ; 50 um, mirror gate
 .ends sar_limiter

@@ -217,4 +217,8 @@ XRC61 TC60 TC61 VSSA sky130_fd_pr__res_high_po_1p41 L=54
 XRC62 TC61 TC62 VSSA sky130_fd_pr__res_high_po_1p41 L=54
 XRC63 TC62 TC63 VSSA sky130_fd_pr__res_high_po_1p41 L=54
 XRC64 TC63 VREFADC VSSA sky130_fd_pr__res_high_po_1p41 L=54
+
+* ---- wire loads, 0.1 fF/um of estimated route ----
+CWVX      VX    VSSA  20f  ; 200 um along the VX string
+CWVCM     VCM   VSSA  20f  ; 200 um along the VCM string
 .ends vref_div

@@ -1,14 +1,18 @@
-"""The afe level's test fixture, shared by the nominal transfer and the trim bench: the rails, the
-static pins at RSEL 4 and TRIM 32 (VCCD levels), the afe instance and IBOUT's 1 V probe."""
+# ============================================================================
+# fixture.py: the front end's bench fixture for Python decks
+# ============================================================================
+"""The decks that Python writes (the nominal transfer, the trim bench) use the same fixture as
+the plain decks, benches/afe_fixture.spice: rails, VREFADC and static pins through real source
+impedances, RSEL 4 and TRIM 32, and VTEMP loaded by sar_limiter and the array."""
+import os
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 
-def afe_fixture(vdd, vccd, vref=1.6):
-    """SPICE lines; vdd and vccd are numbers or parameter expressions such as '{vdd}'."""
-    pins = [("VRS0", "rsel0", 0), ("VRS1", "rsel1", 0), ("VRS2", "rsel2", 1)] + \
-           [(f"VT{i}", f"trim{i}", int(i == 5)) for i in range(6)]
-    lines = [f"VDDA vdda 0 {vdd}", f"VCCD vccd 0 {vccd}", f"VREF vrefadc 0 {vref}"]
-    lines += [f"{name} {node} 0 {vccd if high else 0}" for name, node, high in pins]
-    lines += ["XAFE vdda vccd 0 vrefadc rsel0 rsel1 rsel2 trim0 trim1 trim2 trim3 trim4 trim5",
-              "+ vtemp vcm vref5 vref18 ibout afe",
-              "VIBO ibout 0 1.0"]
+def afe_fixture(vdd=None, vccd=None):
+    """SPICE lines: the fixture, with .param lines for the rails where they are given as numbers."""
+    lines = []
+    if vdd is not None:
+        lines.append(f".param vdd={vdd} vccd={vccd}")
+    lines.append(f".include {os.path.join(ROOT, 'benches', 'afe_fixture.spice')}")
     return "\n".join(lines) + "\n"

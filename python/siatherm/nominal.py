@@ -7,7 +7,7 @@ the product's one-point trim. It is a committed generated file (data/nominal-tra
     python3 -m siatherm.nominal --check data/nominal-transfer.csv  # regenerate, fail if it moved
                                                                    # by more than 0.1 mV (`make test`)
 
-The deck is the tempco bench's circuit (levels/afe.spice with every cell) at tt: VDDA 3.3 V,
+The deck is the tempco bench's circuit (benches/afe_fixture.spice with every cell) at tt: VDDA 3.3 V,
 VCCD 1.8 V, VREFADC 1.6 V, RSEL 4, TRIM 32, temperature -40..125 C in 5 C steps; then the TRIM
 step at 25 C, (VTEMP(TRIM 63) - VTEMP(TRIM 0)) / 63.
 """
@@ -58,8 +58,7 @@ def cells_netlist():
 
 def generate():
     deck = ("* Siatherm nominal transfer, typical corner\n" + ng.header("tt", "typical") +
-            ".temp 27\n" + cells_netlist() + ".include levels/afe.spice\n" +
-            afe_fixture(3.3, 1.8) + CONTROL)
+            ".temp 27\n" + cells_netlist() + afe_fixture(3.3, 1.8) + CONTROL)
     out, files = ng.run(deck, outputs=["transfer.txt"], sourcepath=ROOT)
     figs = ng.figures(out)
     if "trim_step_v" not in figs:
