@@ -26,8 +26,8 @@ XOP1  VDDA VSSA N2 VREF5 PG IB1 op1
 * ---- sense buffer, gain stage, trim, divider ----------------------------------
 XOP2  VDDA VSSA VSENSE VSB VSB IB2 op2
 XOP3  VDDA VSSA VX VSB INV VTEMP IB3 op3
-XDIV  VREFADC VSSA VX VCM vref_div
-XTRIM VDDA VSSA ITR VX T0 T1 T2 T3 T4 T5 T0B T1B T2B T3B T4B T5B INV VDDA trim_dac
+XDIV  VREFADC VSSA VX VCM VH vref_div
+XTRIM VDDA VSSA ITR VH T0 T1 T2 T3 T4 T5 T0B T1B T2B T3B T4B T5B INV VDDA trim_dac
 
 * ---- wire loads between blocks, 0.1 fF/um of estimated route -------------------
 CWPG     PG      VSSA  10f ; 100 um, op1 to the core
@@ -41,7 +41,8 @@ CWIB3    IB3     VSSA  30f ; 300 um, core to op3
 CWITR    ITR     VSSA  30f ; 300 um, core to trim_dac
 CWVS     VSENSE  VSSA  20f ; 200 um, core to op2
 CWVSB    VSB     VSSA  20f ; 200 um, op2 to op3
-CWVX     VX      VSSA  30f ; 300 um, divider to op3 and trim_dac
+CWVX     VX      VSSA  30f ; 300 um, divider to op3
+CWVH     VH      VSSA  20f ; 200 um, divider to trim_dac
 CWINV    INV     VSSA  20f ; 200 um, trim_dac to op3
 CWVT     VTEMP   VSSA  50f ; 500 um, op3 to the limiter and the pin
 CWVCM    VCM     VSSA  40f ; 400 um, divider to the array
