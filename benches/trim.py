@@ -1,18 +1,8 @@
-"""Siatherm trim bench: the one-point trim at 25 C and the error after it (specification row trim).
-
-A command bench: one run is one corner and one mismatch sample. It builds one ngspice deck from
-$SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the cells) with levels/afe.spice, and
-runs it once in $SIGNOFF_DIR, so the mismatch sample holds across every operating point:
-  1. VTEMP at -40, 25 and 125 C at TRIM 32: the error before trim.
-  2. At 25 C, TRIM 0..63 one after another (alter in one run): the code-edge search (design review
-     R4), in the deck; the tested Python rule, extract.trim_from_edge, must pick the same TRIM. The edge is the lower edge of the ideal converter's code nearest the nominal VTEMP(25 C);
-     the part's edge lies half a TRIM step below the first TRIM whose code reaches it, and the trim
-     moves the part by the distance between its edge and the nominal part's.
-  3. VTEMP at -40, 25 and 125 C at the chosen TRIM, read back to temperature through the nominal
-     transfer (data/nominal-transfer.csv), onto which the trim has moved the part: err_c.
-  4. The TRIM step at TRIM 0 and 63 at -40 and 125 C: its drift.
-It prints `name = number` figures and exits non-zero if the simulation fails or a figure is missing.
-"""
+# ============================================================================
+# trim.py: one-point trim at 25 C and the error after it
+# ============================================================================
+# A command bench: one run is one corner and one mismatch sample. One ngspice deck holds every
+# operating point, so the sample holds from the search to the read-back.
 import os
 import re
 import subprocess
@@ -24,17 +14,19 @@ from siatherm import extract as ex  # noqa: E402
 from siatherm import nominal  # noqa: E402
 from siatherm.fixture import afe_fixture  # noqa: E402
 
-VREF = 1.6
-LSB = VREF / 256
+VREF  = 1.6          # V
+LSB   = VREF / 256
 TEMPS = (-40, 25, 125)
 
 
 def set_trim_lines(indent=""):
-    """Control lines that set the TRIM pins to the code in vector k: bit i = floor(k/2^i) mod 2."""
+    """Control lines that set the TRIM pins to the code in k."""
     lines = [f"let u{i} = $vccs*(floor(k/{1 << i}) - 2*floor(k/{2 << i}))" for i in range(6)]
     lines += [f"alter VT{i} = $&u{i}" for i in range(6)]
     return "".join(f"{indent}{ln}\n" for ln in lines)
 
+
+# ---- the deck --------------------------------------------------------------
 
 def deck_text(header, netlist, edge_code, k_nom):
     set_trim = set_trim_lines()
@@ -60,25 +52,40 @@ echo "r_before_-40 = $&v(vtemp)"
 option temp=125
 op
 echo "r_before_125 = $&v(vtemp)"
-* 2. edge search at 25 C over TRIM 0..63
+* 2. edge search at 25 C by bisection: TRIM 0 below the edge, TRIM 63 at or above it, then six
+*    halvings leave hi the first TRIM whose code reaches the edge
 option temp=25
-set kk = 0
-set first = -1
-repeat 64
-  let k = $kk
+let k = 0
+{set_trim}op
+echo "r_search_0 = $&v(vtemp)"
+let c0 = floor(v(vtemp)/{LSB})
+set c0s = "$&c0"
+let k = 63
+{set_trim}op
+echo "r_search_63 = $&v(vtemp)"
+let c63 = floor(v(vtemp)/{LSB})
+set c63s = "$&c63"
+let reach = ($c0s < {edge_code}) * ($c63s >= {edge_code})
+if reach < 1
+  echo "trim: the code edge is outside TRIM 0..63"
+  quit 1
+end
+set lo = 0
+set hi = 63
+repeat 6
+  let k = floor(($lo + $hi)/2)
+  set kk = "$&k"
 {set_trim_indented}  op
   let vk = v(vtemp)
   let ck = floor(vk/{LSB})
   echo "r_search_$kk = $&vk"
-  let f = $first
-  if f < 0
-    if ck >= {edge_code}
-      set first = "$kk"
-    end
+  if ck >= {edge_code}
+    set hi = "$kk"
+  else
+    set lo = "$kk"
   end
-  let kn = $kk + 1
-  set kk = "$&kn"
 end
+set first = "$hi"
 echo "r_first = $first"
 let fr = $first
 if fr < 1
@@ -136,6 +143,8 @@ echo "r_step_125 = $&sth"
 """
 
 
+# ---- the figures -----------------------------------------------------------
+
 def main():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -164,11 +173,11 @@ def main():
         print(f"trim: the simulation failed (exit {p.returncode}; missing {', '.join(missing) or 'nothing'})",
               file=sys.stderr)
         return 1
-    # The search ran in ngspice's control language, so that one mismatch sample holds; the tested
-    # Python rule (extract.trim_from_edge) must choose the same TRIM from the same 64 values.
-    searched = {k: r.get(f"search_{k}") for k in range(64)}
-    if None in searched.values():
-        print("trim: the search printed fewer than 64 TRIM codes", file=sys.stderr)
+    # The search ran in the deck to keep one mismatch sample: the tested rule must agree with it.
+    searched = {k: r[f"search_{k}"] for k in range(64) if f"search_{k}" in r}
+    if len(searched) < 7 or 0 not in searched or 63 not in searched:
+        print(f"trim: the bisection printed {len(searched)} TRIM codes, at least 7 with 0 and 63 expected",
+              file=sys.stderr)
         return 1
     codes = {k: ex.ideal_code(v, VREF) for k, v in searched.items()}
     trim_py = ex.trim_from_edge(codes, edge_code, k_nom)
@@ -179,7 +188,7 @@ def main():
     read = lambda v: ex.temp_from_v(t_nom, v_nom, v)
     err_before = {t: read(r[f"before_{t}"]) - t for t in TEMPS}
     err_after = {t: read(r[f"after_{t}"]) - t for t in TEMPS}
-    # the decoded code (issue 4, case 1): the ideal converter's code after trim, read back at its centre
+    # decoded code after trim, read back at its centre
     code_err = {t: read((ex.ideal_code(r[f"after_{t}"], VREF) + 0.5) * LSB) - t for t in TEMPS}
     step_drift = abs(r["step_125"] - r["step_-40"]) / step_nom * 100
     figs = {

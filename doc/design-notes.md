@@ -145,3 +145,43 @@ ZTC sweep ("ZTC sweep of the Siatherm core", `make ztc`).
 38. **A stretch row cannot stand on the pending list.** Cause: signoff fails a pending row under
    which nothing fails, and a stretch row never fails (tried on a scratch configuration). Fix: the
    stretch miss (trim error 2.08 C against 2 C) is stated in the README and here, not in pending.
+
+## Corners, mismatch and the drawn core
+
+39. **The TRIM step drifted 4.8-7.3 % over temperature** (item 37). Fix: trim_dac makes its unit
+   current itself, VH / RT with VH = VREFADC x 100/128 and RT thirty units of op3's Rf unit, so a
+   step is VH x Rf / (96 RT): 3.50 mV at tt, drifting 0.22-0.29 % between -40 and 125 C (trim sim
+   at each corner, nominal devices). A fresh reviewer read the block before it was simulated and
+   found three faults, each fixed before the first run:
+   - The first cut forced VX (0.66 V) across RT through an NMOS follower driven by a PMOS pair.
+     The follower's gate needed 1.76 V with its body effect, above the pair's 1.70 V tail, so the
+     loop could not close. Fix: VH = 1.25 V from the VX string, an NMOS pair, and PMOS pass
+     units, whose gate sits a Vsg below VDDA inside the amplifier's swing, with a 2 pF Miller
+     capacitor.
+   - Units of W 2 L 8 at 13 nA sat in weak inversion, where the mismatch of 63 against 16 units
+     moves as 1/T, about 0.9 % of step drift per sigma. Fix: each unit is four W 2 L 16 in
+     series, in moderate inversion with four times the area.
+   - The mid-code term no longer follows Rf over temperature, so the nominal transfer moved:
+     regenerated (`make nominal`), VTEMP(25 C) 0.6501 V, step 3.4965 mV.
+40. **lvlshift kept a stale bit when VCCD dropped** (item 29). Fix: a VDDA-side detector in each
+   copy, a long PMOS stack gated by VCCD against an NMOS on VCCD, resets the latch to Y low when
+   VCCD falls below about 0.8 V. Y reads 0.4-0.9 uV 20 us after VCCD drops with A high, and the
+   nine copies draw 0.07-0.39 uA (limiter sim at each corner).
+41. **The start-up current probe cannot reach an extracted device.** Cause: the startup bench
+   read the current of the start-up's last PMOS by a device probe, which an extraction renumbers.
+   Fix: near the end of run A a 1 Ohm bench switch holds SU, the start-up's gate node, at 0 V,
+   where the live core already holds it, and its 0 V source carries the start-up's current:
+   32.7 nA at tt (startup sim).
+42. **The op1_loop bench failed at ss_cold on the extracted op1** ("argument out of range for db").
+   Cause: its DC-servo capacitors of 1 GF made the AC solution noisy above about 1 Hz. Fix: 1 F
+   (found by the op1 layout's helper; same figures at tt, valid at every corner).
+43. **VREF5 and VREF18 pins with a load**: op1_loop with 0-50 pF on either pin or both keeps
+   64-88 deg of margin at every corner (the PG compensation dominates; worst 64.8 deg with 10 pF on
+   VREF18 alone at ff_hot, op1_loop sims on the schematic). The pins table gives a limit of 10 pF
+   and gate loads only; the bench now runs with 10 pF on both, on VREF18 alone and on VREF5 alone.
+44. **The thin side rises 0.6-0.8 V above VCCD while VCCD ramps** (startup run A, all corners).
+   Cause, read from the waveforms of run A at ss_cold: at VCCD of about 0.8 V, sar_dac's reference
+   gate turns VREFI on (1.6 V) while the thin bit-switch PMOS still have their gates at VCCD, so
+   they conduct; the sampling gate, whose delay chain lags the ramp, is half on at the same moment
+   and carries the bottom plates' 1.6 V onto VTL, which then floats at 1.6-1.8 V until the
+   limiter's clamp is biased, about 0.5 us after VCCD is up. Not in sar_limiter: VTEMP was 0.004 V.
