@@ -1,43 +1,29 @@
-op3 bench: gain stage with vref_div: gain error, swing, settling of the converter's array, phase margin, Rf, current
-* op3 runs as in the chain: VX from vref_div (VREFADC = 1.6 V bench reference), VSB from an ideal
-* source (op2's output), trim_dac as I_TRIM = 0.5 uA (mid code 32) into VSSA with 1 pF on INV,
-* 1 pF on VTEMP for sar_limiter and the DAC between samples. While sampling, the array is 10 pF
-* behind 3 kOhm (2 kOhm transmission gate plus 1 kOhm of sar_limiter), precharged to a chosen
-* voltage, and the DAC's top plate takes 10 pF x 0.8 V from VCM through 2 kOhm at the same instant.
-* Figures:
-*   vx_v, vcm_v, iref_ua   vref_div's taps and its current from VREFADC (operating point)
-*   rvcm_kohm              output resistance of the VCM tap (1 uA driven into it)
-*   gain_err_pct           closed-loop dVTEMP/dVSB between the 0.1 V and 1.5 V outputs against -4, in %
-*   vtemp_lo_v, vtemp_hi_v VTEMP with VSB set for 0.1 V and 1.5 V (VX = 0.7 V, I_TRIM = 0): swing reached
-*   rf_kohm                Rf = dVTEMP/dI_TRIM (0 to 0.5 uA); step_mv = 13.3 nA x Rf, the trim step
-*   pm10_deg, pm1_deg      loop phase margin with the 10 pF array (behind 3 kOhm) and without it;
-*                          pm_deg is the lower; ugf10_khz, gm10_db, gm1_db: crossover and gain margins.
-*                          Loop gain T = V(INV)/(V(VX) - V(INV)) with the AC drive in series with VX.
-*   settleN_us             event N: time from the array's connection until its voltage stays within
-*                          1 mV of its value at the end of the 61 us sampling phase
-*   settle_us              worst of the events 1 V away (0, 1); settle_max_us worst of all (0 to 1.6 V)
-*   vcm_settle_us          worst time for VCM to stay within 1 mV; vx_kick_mv: largest rise of VX then
-*   idd_ua                 mean I(VDDA) over 40 us before the first event (IB, Rf-Rg and I_TRIM included)
+* ============================================================================
+* op3: gain stage bench with vref_div and the array
+* ============================================================================
+* VX comes from vref_div, VSB from an ideal source, I_TRIM is its mid code, 0.5 uA. While
+* sampling, the array is 10 pF behind 3 kOhm and the DAC's top plate draws 10 pF x 0.8 V from VCM.
 
-V1 vdda 0 {vdd}
-Iib vdda ib 1u
-Vref vrefadc 0 1.6
-Xd vrefadc 0 vxd vcm vref_div
-Ivcm 0 vcm dc 0
-Vac vx vxd dc 0 ac 1
+* ---- op3 with vref_div -----------------------------------------------------
+V1   vdda    0    {vdd}
+Iib  vdda    ib   1u
+Vref vrefadc 0    1.6
+Xd   vrefadc 0    vxd vcm vhd vref_div
+Ivcm 0       vcm  dc 0
+Vac  vx      vxd  dc 0 ac 1
 Vsb vsb 0 dc 0.7 pwl(0.00u 0.7 100.00u 0.7 101.00u 0.5288 300.00u 0.5288
 + 301.00u 0.8788 500.00u 0.8788 501.00u 0.5288 700.00u 0.5288
 + 701.00u 0.8788)
-Itr inv 0 dc 0.5u
-Cinv inv 0 1p
-X1 vdda 0 vx vsb inv vtemp ib op3
-Cl vtemp 0 1p
+Itr  inv     0    dc 0.5u
+Cinv inv     0    1p
+X1   vdda    0    vx vsb inv vtemp ib op3
+Cl   vtemp   0    1p
 
-* the array for the AC runs (altered to nothing for the others)
-Rac vtemp cac 3k
-Cac cac 0 10p
+* ---- array for the AC runs, altered away after -----------------------------
+Rac  vtemp   cac  3k
+Cac  cac     0    10p
 
-* the array while sampling: S1 connects it, S2 precharges it between samples
+* ---- array while sampling: S1 connects, S2 precharges ----------------------
 .model swa sw vt=0.5 vh=0.01 ron=3k roff=1e13
 .model swt sw vt=0.5 vh=0.01 ron=2k roff=1e13
 .model swp sw vt=0.5 vh=0.01 ron=100 roff=1e13
@@ -54,14 +40,15 @@ Vnsam nsam 0 pwl(0.00u 1 199.98u 1 199.99u 0 261.02u 0
 Vpre pre 0 pwl(0.00u 0.7 100.00u 0.7 101.00u 0.5 300.00u 0.5
 + 301.00u 1.1 500.00u 1.1 501.00u 0 700.00u 0
 + 701.00u 1.6)
-S1 vtemp cs sam 0 swa
-S2 cs pre nsam 0 swp
-Cs cs 0 10p
-* the DAC's top plate on VCM: its bottom plate steps 0.8 V as sampling starts
-S3 vcm ct sam 0 swt
-S4 ct vcm0 nsam 0 swp
-Vcm0 vcm0 0 0.8
-Cct ct cb 10p
+S1   vtemp   cs   sam  0 swa
+S2   cs      pre  nsam 0 swp
+Cs   cs      0    10p
+
+* ---- DAC top plate on VCM, bottom plate steps 0.8 V ------------------------
+S3   vcm     ct   sam  0 swt
+S4   ct      vcm0 nsam 0 swp
+Vcm0 vcm0    0    0.8
+Cct  ct      cb   10p
 Vcb cb 0 pwl(0.00u 0 200.00u 0 200.01u 0.8 261.00u 0.8
 + 261.01u 0 400.00u 0 400.01u 0.8 461.00u 0.8
 + 461.01u 0 600.00u 0 600.01u 0.8 661.00u 0.8
@@ -77,6 +64,7 @@ let ph1 = -999
 let g10 = -999
 let g1 = -999
 
+* vref_div's taps, current and VCM output resistance
 op
 let vx_v = v(vxd)
 let vcm_v = v(vcm)
@@ -91,7 +79,7 @@ let rvcm_kohm = (v(vcm) - $vcm0) / 1e-6 / 1e3
 echo "rvcm_kohm = $&rvcm_kohm"
 alter Ivcm dc=0
 
-* loop gain with the 10 pF array behind 3 kOhm, then without it
+* loop gain with the 10 pF array, then without: AC drive in series with VX
 ac dec 40 1 100meg
 let T = v(inv)/(v(vx) - v(inv))
 let tdb = db(T)
@@ -128,7 +116,7 @@ echo "ugf1_khz = $&ugf1_khz"
 echo "gm1_db = $&gm1_db"
 echo "pm_deg = $&pm_deg"
 
-* swing and closed-loop gain: VSB set for 0.1 V and 1.5 V with I_TRIM = 0
+* swing and gain against -4: VSB set for 0.1 and 1.5 V, I_TRIM = 0
 alter Itr dc=0
 alter Vsb dc=0.85
 op
@@ -142,6 +130,7 @@ echo "vtemp_hi_v = $&vtemp_hi_v"
 set vhi = $&vtemp_hi_v
 let gain_err_pct = (($vhi - $vlo)/(0.5 - 0.85)/(-4) - 1) * 100
 echo "gain_err_pct = $&gain_err_pct"
+* Rf from I_TRIM 0 to 0.5 uA; the trim step is 13.3 nA x Rf
 alter Itr dc=0.5u
 op
 let rf_kohm = (v(vtemp) - $vhi) / 0.5e-6 / 1e3
@@ -149,7 +138,7 @@ let step_mv = 13.3e-9 * rf_kohm * 1e6
 echo "rf_kohm = $&rf_kohm"
 echo "step_mv = $&step_mv"
 
-* settling of the array, then the current before the first event
+* settling to 1 mV of the value at the end of the 61 us phase
 alter Vsb dc=0.7
 tran 0.05u 900.00u 0 0.1u
 * event 0: VTEMP about 1.5 V, array precharged to 0.5 V (pulled up 1 V)
@@ -212,6 +201,7 @@ let s3 = (ts3 - 800.01u) * 1e6
 let sc3 = (tc3 - 800.01u) * 1e6
 let k3 = (xk3 - xf3) * 1e3
 echo "settle3_us = $&s3"
+* settle_us over the 1 V events, settle_max_us over all four
 let settle_us = s0
 if s1 > settle_us
   let settle_us = s1
@@ -247,6 +237,7 @@ echo "settle_us = $&settle_us"
 echo "settle_max_us = $&settle_max_us"
 echo "vcm_settle_us = $&vcm_settle_us"
 echo "vx_kick_mv = $&vx_kick_mv"
+* supply current before the first event
 let iavg = 999
 meas tran iavg avg i(V1) from=50u to=90u
 let idd_ua = -iavg * 1e6
