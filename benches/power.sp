@@ -1,49 +1,67 @@
 Siatherm power: supply current of both rails while converting at 1 kS/s (typical corner)
 * Specification row current: the mean of I(VDDA) + I(VCCD) over two whole conversion periods
 * (1 ms each, from START to START) from a transient, never an operating point. VREFADC's
-* current is printed apart (iref_ua). RSEL 4, TRIM 32. alive: design review R6.
+* current is printed apart (iref_ua). RSEL 4, TRIM 32. alive: 1 when VREF5 and the core current sit
+* in their windows. CLK, RST_N, START, RSEL and TRIM come through logic pins, VREFADC through its
+* reference pin (benches/sources.spice).
 * Not in the figure: sar_ctrl runs under d_cosim and draws nothing from VCCD here; its estimate
 * from the Liberty (about 0.03 uA dynamic, under 0.01 uA leakage at 25 C) is in the datasheet.
 .include $ROOT/levels/afe.spice
 .include $ROOT/levels/siatherm.spice
 .include $ROOT/levels/sar_ctrl_cosim.spice
+.include $ROOT/benches/sources.spice
 
 .param tclk={1/32768}
 .csparam vccd_c={vccd}
 
 VDDA vdda 0 {vdd}
 VCCD vccd 0 {vccd}
-VREF vrefadc 0 1.6
-VRS0 rsel0 0 0
-VRS1 rsel1 0 0
-VRS2 rsel2 0 {vccd}
-VT0 trim0 0 0
-VT1 trim1 0 0
-VT2 trim2 0 0
-VT3 trim3 0 0
-VT4 trim4 0 0
-VT5 trim5 0 {vccd}
-Vclk clk 0 PULSE(0 {vccd} 5u 10n 10n {0.5*tclk-10n} {tclk})
-Vrst rst_n 0 PWL(0 0 20u 0 20.01u {vccd})
-Vstart start 0 PULSE(0 {vccd} 150u 10n 10n 0.99u 1m)
+* ---- reference and pins through real source impedances, 5 ns edges ----
+VREFS vrefs 0 1.6
+XREF vrefs vrefadc reference_pin
+VRS0 rsel0s 0 0
+VRS1 rsel1s 0 0
+VRS2 rsel2s 0 {vccd}
+VT0 trim0s 0 0
+VT1 trim1s 0 0
+VT2 trim2s 0 0
+VT3 trim3s 0 0
+VT4 trim4s 0 0
+VT5 trim5s 0 {vccd}
+XRS0 rsel0s rsel0 logic_pin
+XRS1 rsel1s rsel1 logic_pin
+XRS2 rsel2s rsel2 logic_pin
+XT0 trim0s trim0 logic_pin
+XT1 trim1s trim1 logic_pin
+XT2 trim2s trim2 logic_pin
+XT3 trim3s trim3 logic_pin
+XT4 trim4s trim4 logic_pin
+XT5 trim5s trim5 logic_pin
+* CLK 32.768 kHz, RST_N released at 20 us, START 1 us wide every 1 ms from 150 us
+Vclk clks 0 PULSE(0 {vccd} 5u 5n 5n {0.5*tclk-5n} {tclk})
+Vrst rsts 0 PWL(0 0 20u 0 20.005u {vccd})
+Vstart starts 0 PULSE(0 {vccd} 150u 5n 5n 0.99u 1m)
+XCLK clks clk logic_pin
+XRST rsts rst_n logic_pin
+XSTART starts start logic_pin
 XSIA vdda vccd 0 vrefadc clk rst_n start rsel0 rsel1 rsel2 trim0 trim1 trim2 trim3 trim4 trim5
 + d7 d6 d5 d4 d3 d2 d1 d0 eoc vtemp vref5 vref18 ibout siatherm
 * IBOUT is an output for the process monitor: here it feeds a 1 V probe and its 0.95 uA counts
 VIBO ibout 0 1.0
 
 .control
-save i(vdda) i(vccd) i(vref) i(vibo) v(vref5) v(xsia.sample)
+save i(vdda) i(vccd) i(vrefs) i(vibo) v(vref5) v(xsia.xconv.sample)
 shell test -r $ROOT/build/rtl/sar_ctrl.vvp || echo "power: ERROR: $ROOT/build/rtl/sar_ctrl.vvp is missing: run make rtl in the project root"
 tran 0.5u 2.16m
 let vh = 0.5 * vccd_c
-if vecmax(v(xsia.sample)) lt vh
+if vecmax(v(xsia.xconv.sample)) lt vh
   echo "power: ERROR: sar_ctrl never raised SAMPLE: is $ROOT/build/rtl/sar_ctrl.vvp built (make rtl)?"
   quit 1
 end
 * two whole periods: from the first START (150 us) to the third (2.15 ms)
 meas tran ia avg i(vdda) from=150u to=2.15m
 meas tran ic avg i(vccd) from=150u to=2.15m
-meas tran ir avg i(vref) from=150u to=2.15m
+meas tran ir avg i(vrefs) from=150u to=2.15m
 meas tran v5end find v(vref5) at=2.15m
 meas tran iend find i(vibo) at=2.15m
 let idd = -(ia + ic)*1e6

@@ -8,8 +8,9 @@ Siatherm sar_cosim: sar_ctrl under d_cosim (Icarus) with an ideal DAC and compar
 * message and a non-zero exit when the controller never moves.
 *
 * Figures: code1..3 and code_expected1..3, code_err_lsb (largest |code - expected|),
-* conv_clk (SAMPLE rise to EOC fall, 11), eoc_clk (EOC width, 1), start_lat_clk (START to
-* SAMPLE, 2 to 3), cmp_clk_count (CMP_CLK pulses in the first conversion, 8).
+* conv_clk (SAMPLE falling to EOC falling, 9), eoc_clk (EOC width, 1), start_lat_clk (START to
+* SAMPLE falling, 4 to 5; SAMPLE is high from the reset), cmp_clk_count (CMP_CLK pulses in the
+* first conversion, 8).
 
 .include $ROOT/levels/sar_ctrl_cosim.spice
 
@@ -88,7 +89,7 @@ if err3 gt err
 end
 * timing of the first conversion
 meas tran tstart when v(start)=$&vh rise=1
-meas tran tsamp when v(sample)=$&vh rise=1
+meas tran tsamp when v(sample)=$&vh fall=1
 meas tran teocr when v(eoc)=$&vh rise=1
 meas tran teocf when v(eoc)=$&vh fall=1
 let conv_clk = (teocf - tsamp) / tclk_c

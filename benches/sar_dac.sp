@@ -17,8 +17,8 @@ sar_dac bench: sampling settling, top-plate droop, step gains, reference current
 *   t_ren_ns          sampling gates off (sd) to the reference switches enabled (ren)
 *   iavg_ua           mean VCCD current over 1 ms holding one conversion (1 kS/s)
 *   iref_avg_ua       mean VREFADC current over the same 1 ms (reported apart, as the pin's)
-*   iref_vccd_off_ua  VREFADC current plus the current taken from VCM, with VCCD = 0 and VREFADC on
-*                     (review case 3), averaged over the last 10 us of 50 us
+*   iref_vccd_off_ua  VREFADC current plus the current taken from VCM, with VCCD = 0 and VREFADC on,
+*                     averaged over the last 10 us of 50 us
 
 VDD vccd 0 {vccd}
 * VDDA is no pin of this block; the source only carries the corner's vdd into the deck
@@ -29,9 +29,10 @@ RCM vcmi vcm 80k
 VINS vins 0 PWL(0 1.5 1 1.5)
 RIN vins vin 3k
 
-* controller: sample flag and code as PWL, scaled and decoded to VCCD-level pins
+* controller: sample flag and code as PWL, scaled and decoded to VCCD-level pins; the code is set
+* half a CLK before SAMPLE falls, as sar_ctrl sets it
 VSAM samp 0 PWL(0 0 5u 0 5.001u 1 66u 1 66.001u 0)
-VCODE code 0 PWL(0 0 66u 0 66.001u 128)
+VCODE code 0 PWL(0 0 35.5u 0 35.51u 128)
 BSAMPLE sample 0 V = v(vccd)*v(samp)
 B7 b7 0 V = v(vccd)*(floor(v(code)/128+1e-3) - 2*floor(v(code)/256+1e-3))
 B6 b6 0 V = v(vccd)*(floor(v(code)/64+1e-3) - 2*floor(v(code)/128+1e-3))
@@ -79,7 +80,7 @@ echo "settle_lsb = $&settle_lsb"
 
 * ---- 2: step gains, VIN = 0.8 V sampled ---------------------------------------------------------
 alter @VINS[pwl] = [ 0 0.8 1 0.8 ]
-alter @VCODE[pwl] = [ 0 0 66u 0 66.001u 128 80u 128 80.001u 129 95u 129 95.001u 64 110u 64 110.001u 192 1 192 ]
+alter @VCODE[pwl] = [ 0 0 35.5u 0 35.51u 128 80u 128 80.001u 129 95u 129 95.001u 64 110u 64 110.001u 192 1 192 ]
 save v(top) v(vcms)
 tran 20n 125u
 meas tran v80 find v(top) at=79.9u
@@ -105,7 +106,7 @@ echo "top_at_mid_lsb = $&toperr_lsb"
 * F1 (TOP from 0.14 V towards VCM), one every 30.52 us with the comparator clocked mid-trial, then
 * 0xF0 again: TOP - VCMS is compared at 79 us and 349 us, both with TOP at VCM
 alter @VINS[pwl] = [ 0 1.5 1 1.5 ]
-alter @VCODE[pwl] = [ 0 0 66u 0 66.001u 240 80u 240 80.001u 128 110.52u 128 110.521u 192 141.04u 192 141.041u 224 171.56u 224 171.561u 240 202.08u 240 202.081u 248 232.6u 248 232.601u 244 263.12u 244 263.121u 242 293.64u 242 293.641u 241 324.16u 241 324.161u 240 1 240 ]
+alter @VCODE[pwl] = [ 0 0 35.5u 0 35.51u 240 80u 240 80.001u 128 110.52u 128 110.521u 192 141.04u 192 141.041u 224 171.56u 224 171.561u 240 202.08u 240 202.081u 248 232.6u 248 232.601u 244 263.12u 244 263.121u 242 293.64u 242 293.641u 241 324.16u 241 324.161u 240 1 240 ]
 alter @VCCLK[pulse] = [ 0 1 1u 2n 2n 0.5u 1u 3 ]
 alter @VCCLK2[pulse] = [ 0 1 95.26u 2n 2n 15.26u 30.52u 8 ]
 save v(top) v(vcms) i(VDD) i(VREF)

@@ -1,16 +1,18 @@
-* sar_comp: the converter's comparator (VCCD, thin-oxide 1.8 V devices).
-* StrongARM latch with an NMOS input pair, a NAND SR latch and two output inverters.
-* CLK low: the latch is reset (every internal node to VCCD, tail off, no static current) and the
-* SR latch holds the last decision. CLK rising: OUT goes high when INP > INN, and stays until the
-* next rising edge. INP = VCMS and INN = TOP, both near VCM = 0.8 V.
+* ============================================================================
+* sar_comp: StrongARM comparator of the converter
+* ============================================================================
+* StrongARM latch with an NMOS input pair, a NAND SR latch and two output inverters, thin-oxide
+* devices on VCCD. CLK low: the latch is reset (every internal node to VCCD, tail off, no static
+* current) and the SR latch holds the last decision. CLK rising: OUT goes high when INP > INN, and
+* stays until the next rising edge. INP = VCMS and INN = TOP, both near VCM = 0.8 V.
 * Offset: the input pair sets sigma(Vos) = sqrt(2) x 3.36 mV um / sqrt(W L) = 0.27 mV at
 * W L = 320 um2; the cross-coupled pairs and the reset switches add about 0.15 mV (their mismatch
 * is divided by the pair's gain at the start of the evaluation), hence 32 um2 and 2 um2 for them.
-* Monte Carlo, 20 seeds: sigma 0.30 mV (0.38 mV with 16 um2 latch devices, 0.15 um resets and no
-* x-node capacitors).
+* Kick: as CLK rises the pair's channel charge moves both inputs by about 95 mV. sar_dac holds
+* VCMS on a copy of the array (256 like units), so the kick is common mode at every cap corner.
 * Speed is not a concern (a quarter CLK is 7.6 us; 1 mV resolves in 0.2 us), so the tail is a weak,
-* long device that keeps the pair near weak inversion (high gm/Id, which
-* lowers the latch's share of offset and noise).
+* long device that keeps the pair near weak inversion (high gm/Id, which lowers the latch's share
+* of offset and noise).
 * Junction areas: a finger's source and drain are 0.29 um long; shared between fingers.
 * Logic PMOS have L = 0.35 um: at L = 0.15 um an off thin PMOS leaks 0.15 uA at ff, 125 C.
 .subckt sar_comp VCCD VSSD INP INN CLK OUT
@@ -55,4 +57,17 @@ XP4 OUT qn VCCD VCCD sky130_fd_pr__pfet_01v8 L=0.35 W=1.68 ad=0.49 as=0.49 pd=3.
 * dummy inverter on qb: q and qb see the same load
 XN5 qbn qb VSSD VSSD sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP5 qbn qb VCCD VCCD sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ---- wire loads, 0.1 fF/um of estimated route ----
+* input gates along the 80 um pair, drains under it; equal on both sides
+CWINP  INP   VSSD 8f
+CWINN  INN   VSSD 8f
+CWX1   x1    VSSD 6f
+CWX2   x2    VSSD 6f
+CWTAIL tail  VSSD 4f
+CWON   on    VSSD 4f
+CWOP   op    VSSD 4f
+CWQ    q     VSSD 1f
+CWQB   qb    VSSD 1f
+CWCLK  CLK   VSSD 10f
 .ends sar_comp

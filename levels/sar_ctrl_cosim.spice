@@ -1,18 +1,14 @@
-* sar_ctrl_cosim: the converter's control logic, rtl/sar_ctrl.sv, in the analog chain.
-* XSPICE d_cosim runs the compiled Icarus image of sar_ctrl (build/rtl/sar_ctrl.vvp, made by
-* `make rtl`) inside ngspice until the synthesised netlist joins at transistor level.
-*
-* Inputs: adc_bridge against VCCD/2, taken from the VCCD pin, so the threshold follows the rail.
-* Outputs: dac_bridge from 0 to {vccd}, the corner's core rail (a bench parameter), referred to
-* ground: VSSD is the substrate at 0 V. Every delay is set: the bridges and d_cosim default to
-* 1 ns; here 1 ns in the logic (a sky130_fd_sc_hd flop's clock-to-output is about 0.3-0.5 ns) and
-* 10 ns edges, slower than a 1.8 V cell into the converter's switch gates, never near a
-* 15 us half CLK.
-*
-* d_cosim port order is sar_ctrl's: inputs CLK RST_N START CMP; outputs SAMPLE CMP_CLK B[7:0]
-* DOUT[7:0] EOC, vectors MSB first. The image must hold sar_ctrl as its only top module.
-* The image's path goes through $ROOT, the project's root, which signoff substitutes in decks,
-* so the deck runs from any run folder.
+* ============================================================================
+* sar_ctrl_cosim: sar_ctrl under XSPICE d_cosim in the analog decks
+* ============================================================================
+* d_cosim runs the compiled Icarus image of sar_ctrl (build/rtl/sar_ctrl.vvp, made by `make rtl`).
+* Inputs: adc_bridge against VCCD/2, so the threshold follows the rail. Outputs: dac_bridge from 0
+* to {vccd}, the corner's core rail, referred to ground (VSSD is the substrate at 0 V).
+* Every delay is set, since the bridges and d_cosim default to 1 ns: 1 ns in the logic (a
+* sky130_fd_sc_hd flop's clock-to-output is 0.3-0.5 ns) and 10 ns edges, slower than a 1.8 V cell
+* into the converter's switch gates and far from a 15 us half CLK.
+* Port order is sar_ctrl's, vectors MSB first; the image holds sar_ctrl as its only top module.
+* The image's path goes through $ROOT, which signoff substitutes in decks.
 
 .subckt sar_ctrl_cosim VCCD VSSD CLK RST_N START CMP SAMPLE CMP_CLK B7 B6 B5 B4 B3 B2 B1 B0
 + D7 D6 D5 D4 D3 D2 D1 D0 EOC

@@ -1,4 +1,6 @@
-// tb_sar_ctrl: self-checking testbench of sar_ctrl (Icarus Verilog, iverilog -g2012).
+// ============================================================================
+// tb_sar_ctrl: self-checking testbench of sar_ctrl
+// ============================================================================
 //
 // A model comparator answers from a known input code: the input sits half an LSB above
 // vin_code, so on CMP_CLK rising it outputs high (keep the bit) when vin_code >= B, and holds
@@ -14,12 +16,14 @@
 //            are ignored: the conversion completes with the right code and none follows; an edge
 //            in the synchroniser's latency joins the first; an edge after EOC falls is accepted
 //   reset    RST_N during sampling, a trial, EOC and the synchroniser's latency, and START while
-//            RST_N is low: every output clears at once, nothing resumes, the next START converts
-// Checked in every conversion by monitors: START to SAMPLE 2 to 3 CLK; SAMPLE two CLK; eight
-// CMP_CLK, each rising at a CLK falling edge, half a CLK long, with B holding the expected trial
-// code; B cleared while sampling and changing only at CLK rising; SAMPLE rise to EOC rise ten
-// CLK; EOC one CLK; DOUT and B equal to the code at EOC; DOUT changing only with EOC; B holding
-// the code until SAMPLE.
+//            RST_N is low: SAMPLE rises and the other outputs clear at once (B at the next CLK
+//            rising), SAMPLE stays high and nothing resumes, the next START converts
+// Checked in every conversion by monitors: START to SAMPLE falling 4 to 5 CLK; SAMPLE two CLK
+// when it rose for the conversion; B = 80 at SAMPLE falling and unchanged for the CLK before;
+// eight CMP_CLK, each rising at a CLK falling edge, half a CLK long, with B holding the expected
+// trial code; B changing only at CLK rising; SAMPLE falling to EOC rising eight CLK; EOC one CLK;
+// DOUT and B equal to the code at EOC; DOUT changing only with EOC; B holding the code until
+// SAMPLE.
 //
 // Prints "N passed, N failed" and the figures "cases = N" and "failures = N"; exits non-zero
 // on any failure.
@@ -78,25 +82,32 @@ module tb_sar_ctrl;
   // ---- monitors ----
   real    t_clk_rise = 0.0, t_clk_fall = 0.0;
   real    t_samp_rise = -1.0, t_samp_fall = -1.0, t_eoc_rise = -1.0, t_cmp_rise = -1.0;
-  integer n_samp_rise = 0, n_eoc_rise = 0, n_eoc_fall = 0, n_cmpclk = 0;
+  real    t_b_change = -1.0;
+  integer n_samp_rise = 0, n_samp_fall = 0, n_eoc_rise = 0, n_eoc_fall = 0, n_cmpclk = 0;
   bit     holding = 1'b0;        // B must hold the finished code until SAMPLE
+  bit     rose = 1'b0;           // SAMPLE rose for this conversion, not with a reset
 
   always @(posedge CLK) t_clk_rise = $realtime;
   always @(negedge CLK) t_clk_fall = $realtime;
 
   always @(posedge SAMPLE) begin
-    n_samp_rise++;
     t_samp_rise = $realtime;
-    n_cmpclk    = 0;
-    holding     = 1'b0;
-    #(SETTLE);
-    check(B === 8'h00, $sformatf("B = %02h while sampling, expected 00", B));
+    rose        = RST_N;
+    if (RST_N) n_samp_rise++;
   end
 
+  // SAMPLE falling starts the trials: the first trial code must have been valid a whole CLK
   always @(negedge SAMPLE)
     if (RST_N) begin
+      n_samp_fall++;
       t_samp_fall = $realtime;
-      check(rabs(t_samp_fall - t_samp_rise - 2.0 * TCLK) < TOL, "SAMPLE not two CLK long");
+      n_cmpclk    = 0;
+      holding     = 1'b0;
+      if (rose)
+        check(rabs(t_samp_fall - t_samp_rise - 2.0 * TCLK) < TOL, "SAMPLE not two CLK long");
+      rose = 1'b0;
+      check(B === 8'h80, $sformatf("B = %02h as SAMPLE falls, expected 80", B));
+      check(t_samp_fall - t_b_change > TCLK - TOL, "B moved less than a CLK before SAMPLE fell");
     end
 
   always @(posedge CMP_CLK) begin
@@ -105,7 +116,7 @@ module tb_sar_ctrl;
     t_cmp_rise = $realtime;
     check(CLK === 1'b0 && rabs($realtime - t_clk_fall) < TOL,
           "CMP_CLK rose away from a CLK falling edge");
-    check(!SAMPLE && !EOC && t_samp_fall > t_samp_rise, "CMP_CLK outside the trials");
+    check(!SAMPLE && !EOC, "CMP_CLK outside the trials");
     if (n_cmpclk > 8) err("more than eight CMP_CLK in a conversion");
     else begin
       bit_i = 8 - n_cmpclk;
@@ -122,7 +133,7 @@ module tb_sar_ctrl;
     n_eoc_rise++;
     t_eoc_rise = $realtime;
     #(SETTLE);                      // let DOUT and B settle in this time step
-    check(rabs(t_eoc_rise - t_samp_rise - 10.0 * TCLK) < TOL, "SAMPLE rise to EOC rise not ten CLK");
+    check(rabs(t_eoc_rise - t_samp_fall - 8.0 * TCLK) < TOL, "SAMPLE fall to EOC rise not eight CLK");
     check(n_cmpclk == 8, $sformatf("%0d CMP_CLK in the conversion, expected 8", n_cmpclk));
     check(DOUT === vin_code[7:0], $sformatf("DOUT = %02h, expected %02h", DOUT, vin_code[7:0]));
     check(B === vin_code[7:0], $sformatf("B = %02h at EOC, expected %02h", B, vin_code[7:0]));
@@ -134,6 +145,8 @@ module tb_sar_ctrl;
       n_eoc_fall++;
       check(rabs($realtime - t_eoc_rise - TCLK) < TOL, "EOC not one CLK long");
     end
+
+  always @(B) t_b_change = $realtime;
 
   always @(B)
     if (RST_N) begin : b_monitor
@@ -152,7 +165,10 @@ module tb_sar_ctrl;
       check(EOC && rabs(t - t_eoc_rise) < TOL, "DOUT changed without EOC");
     end
 
-  always @(negedge RST_N) holding = 1'b0;
+  always @(negedge RST_N) begin
+    holding = 1'b0;
+    rose    = 1'b0;
+  end
 
   // ---- stimulus helpers ----
   task automatic pulse_start(input real width);
@@ -161,8 +177,10 @@ module tb_sar_ctrl;
     START = 1'b0;
   endtask
 
-  // Wait (at most nclk CLK) until SAMPLE rises after the count s0, or EOC falls after ef0.
-  task automatic wait_sample(input integer s0, input integer nclk);
+  // Wait (at most nclk CLK) until SAMPLE rises, or EOC falls after ef0.
+  task automatic wait_sample(input integer nclk);
+    integer s0;
+    s0 = n_samp_rise;
     fork
       wait (n_samp_rise > s0);
       repeat (nclk) @(posedge CLK);
@@ -187,20 +205,21 @@ module tb_sar_ctrl;
     #1.0;
   endtask
 
-  // Checks on one conversion started by a START edge at t_start: exactly one SAMPLE and one
-  // EOC, START to SAMPLE within two to three CLK, and no further conversion for 'quiet' CLK.
+  // Checks on one conversion started by a START edge at t_start: exactly one SAMPLE fall and
+  // one EOC, START to SAMPLE falling within four to five CLK, and no further conversion for
+  // 'quiet' CLK.
   task automatic finish_conversion(input real t_start, input integer s0, input integer e0,
                                    input integer ef0, input integer quiet);
     real lat;
     wait_end(ef0, 20);
     check(n_eoc_fall == ef0 + 1, "conversion did not end within 20 CLK");
-    check(n_samp_rise == s0 + 1, $sformatf("%0d SAMPLE pulses, expected 1", n_samp_rise - s0));
-    lat = t_samp_rise - t_start;
-    check(lat > 2.0 * TCLK - TOL && lat < 3.0 * TCLK + TOL,
-          $sformatf("START to SAMPLE %0.3f CLK, expected 2 to 3", lat / TCLK));
+    check(n_samp_fall == s0 + 1, $sformatf("%0d SAMPLE falls, expected 1", n_samp_fall - s0));
+    lat = t_samp_fall - t_start;
+    check(lat > 4.0 * TCLK - TOL && lat < 5.0 * TCLK + TOL,
+          $sformatf("START to SAMPLE falling %0.3f CLK, expected 4 to 5", lat / TCLK));
     repeat (quiet) @(posedge CLK);
     #1.0;
-    check(n_samp_rise == s0 + 1, "a further conversion started");
+    check(n_samp_fall == s0 + 1, "a further conversion started");
     check(n_eoc_rise == e0 + 1, $sformatf("%0d EOC pulses, expected 1", n_eoc_rise - e0));
     check(DOUT === vin_code[7:0] && B === vin_code[7:0], "DOUT or B did not hold the code");
   endtask
@@ -212,36 +231,37 @@ module tb_sar_ctrl;
     vin_code = code;
     @(posedge CLK);
     #(phase);
-    s0 = n_samp_rise; e0 = n_eoc_rise; ef0 = n_eoc_fall;
+    s0 = n_samp_fall; e0 = n_eoc_rise; ef0 = n_eoc_fall;
     t0 = $realtime;
     pulse_start(width);
     finish_conversion(t0, s0, e0, ef0, 4);
   endtask
 
-  // After a reset: every output low now, and nothing moves for 'nclk' CLK.
+  // After a reset: SAMPLE high and CMP_CLK, DOUT and EOC low now; B cleared from the next CLK
+  // rising; nothing moves for 'nclk' CLK.
   task automatic check_cleared(input integer nclk);
     integer s0, e0, c0;
-    check(!SAMPLE && !CMP_CLK && B === 8'h00 && DOUT === 8'h00 && !EOC,
-          $sformatf("outputs not cleared: SAMPLE %b CMP_CLK %b B %02h DOUT %02h EOC %b",
-                    SAMPLE, CMP_CLK, B, DOUT, EOC));
-    s0 = n_samp_rise; e0 = n_eoc_rise; c0 = n_cmpclk;
-    repeat (nclk) @(posedge CLK);
-    #1.0;
-    check(n_samp_rise == s0 && n_eoc_rise == e0 && n_cmpclk == c0,
-          "the controller moved after reset without a START");
-    check(!SAMPLE && !CMP_CLK && B === 8'h00 && DOUT === 8'h00 && !EOC,
-          "outputs not held cleared after reset");
+    check(SAMPLE === 1'b1 && CMP_CLK === 1'b0 && DOUT === 8'h00 && EOC === 1'b0,
+          $sformatf("outputs not in reset: SAMPLE %b CMP_CLK %b DOUT %02h EOC %b",
+                    SAMPLE, CMP_CLK, DOUT, EOC));
+    s0 = n_samp_fall; e0 = n_eoc_rise; c0 = n_cmpclk;
+    if (nclk > 0) begin
+      repeat (nclk) @(posedge CLK);
+      #1.0;
+      check(n_samp_fall == s0 && n_eoc_rise == e0 && n_cmpclk == c0,
+            "the controller moved after reset without a START");
+      check(SAMPLE === 1'b1 && CMP_CLK === 1'b0 && B === 8'h00 && DOUT === 8'h00 && EOC === 1'b0,
+            $sformatf("outputs not held in reset after the release: SAMPLE %b B %02h", SAMPLE, B));
+    end
   endtask
 
   // A conversion of 'code' with a reset 'at' CLK after SAMPLE rises.
   task automatic reset_during(input integer code, input real at);
-    integer s0;
     vin_code = code;
     @(posedge CLK);
     #(0.37 * TCLK);
-    s0 = n_samp_rise;
     pulse_start(TSTART);
-    wait_sample(s0, 4);
+    wait_sample(4);
     #(at * TCLK);
     RST_N = 1'b0;
     #1.0;
@@ -310,7 +330,7 @@ module tb_sar_ctrl;
       begin_case($sformatf("1 kS/s conversion %0d", i));
       vin_code = (i * 53 + 7) % 256;
       #(t0 + 1.0e6 * i - $realtime);
-      s0 = n_samp_rise; e0 = n_eoc_rise; ef0 = n_eoc_fall;
+      s0 = n_samp_fall; e0 = n_eoc_rise; ef0 = n_eoc_fall;
       pulse_start(TSTART);
       finish_conversion(t0 + 1.0e6 * i, s0, e0, ef0, 4);
       end_case;
@@ -324,13 +344,13 @@ module tb_sar_ctrl;
     vin_code = 8'hE1;
     @(posedge CLK);
     #(0.81 * TCLK);
-    s0 = n_samp_rise; e0 = n_eoc_rise; ef0 = n_eoc_fall;
+    s0 = n_samp_fall; e0 = n_eoc_rise; ef0 = n_eoc_fall;
     t0 = $realtime;
     START = 1'b1;
     finish_conversion(t0, s0, e0, ef0, 60);
     START = 1'b0;
     repeat (4) @(posedge CLK);
-    check(n_samp_rise == s0 + 1, "START falling started a conversion");
+    check(n_samp_fall == s0 + 1, "START falling started a conversion");
     end_case;
 
     // busy: START edges during a conversion are ignored
@@ -340,10 +360,10 @@ module tb_sar_ctrl;
         vin_code = (k * 71 + 29) % 256;
         @(posedge CLK);
         #(0.55 * TCLK);
-        s0 = n_samp_rise; e0 = n_eoc_rise; ef0 = n_eoc_fall;
+        s0 = n_samp_fall; e0 = n_eoc_rise; ef0 = n_eoc_fall;
         t0 = $realtime;
         pulse_start(TSTART);
-        wait_sample(s0, 4);
+        wait_sample(4);
         #(at_clk[k] * TCLK);
         pulse_start(TSTART);
         finish_conversion(t0, s0, e0, ef0, 8);
@@ -354,10 +374,10 @@ module tb_sar_ctrl;
     vin_code = 8'h7E;
     @(posedge CLK);
     #(0.21 * TCLK);
-    s0 = n_samp_rise; e0 = n_eoc_rise; ef0 = n_eoc_fall;
+    s0 = n_samp_fall; e0 = n_eoc_rise; ef0 = n_eoc_fall;
     t0 = $realtime;
     pulse_start(TSTART);
-    wait_sample(s0, 4);
+    wait_sample(4);
     for (i = 0; i < 15; i++) begin
       #(0.7 * TCLK - TSTART);
       pulse_start(TSTART);
@@ -368,7 +388,7 @@ module tb_sar_ctrl;
     vin_code = 8'h4C;
     @(posedge CLK);
     #(0.15 * TCLK);
-    s0 = n_samp_rise; e0 = n_eoc_rise; ef0 = n_eoc_fall;
+    s0 = n_samp_fall; e0 = n_eoc_rise; ef0 = n_eoc_fall;
     t0 = $realtime;
     pulse_start(TSTART);
     #(0.9 * TCLK);
@@ -379,14 +399,14 @@ module tb_sar_ctrl;
     vin_code = 8'h19;
     @(posedge CLK);
     #(0.45 * TCLK);
-    s0 = n_samp_rise; e0 = n_eoc_rise; ef0 = n_eoc_fall;
+    s0 = n_samp_fall; e0 = n_eoc_rise; ef0 = n_eoc_fall;
     t0 = $realtime;
     pulse_start(TSTART);
     wait_eoc_fall(ef0, 16);
     #1.0;
     t0 = $realtime;
     vin_code = 8'hD2;            // the first conversion has finished: a new input
-    s0 = n_samp_rise; e0 = n_eoc_rise; ef0 = n_eoc_fall;
+    s0 = n_samp_fall; e0 = n_eoc_rise; ef0 = n_eoc_fall;
     pulse_start(TSTART);
     finish_conversion(t0, s0, e0, ef0, 4);
     end_case;
@@ -408,14 +428,14 @@ module tb_sar_ctrl;
     vin_code = 8'h71;
     @(posedge CLK);
     #(0.3 * TCLK);
-    s0 = n_samp_rise;
+    s0 = n_samp_fall;
     pulse_start(TSTART);
     #(0.8 * TCLK);
     RST_N = 1'b0;
     #5000.0;
     RST_N = 1'b1;
     check_cleared(16);
-    check(n_samp_rise == s0, "the captured START survived the reset");
+    check(n_samp_fall == s0, "the captured START survived the reset");
     convert_at(8'h8E, 0.5 * TCLK, TSTART);
     end_case;
     begin_case("reset: START while RST_N is low is ignored");
