@@ -1,39 +1,102 @@
 # Siatherm blocks: ports, levels and budgets
 
-The interface of every leaf block in cells/, one subcircuit a file, as the levels in levels/ wire
-them. Port order is the subcircuit's. Levels are the benches' (tempco, op1_loop, full sign-off run of 2026-12-23) where they exist, else
-the architecture plan's ("Levels"); budgets are the plan's ("Budgets"), typical, while converting.
+## 1. Scope
 
-Supplies: VDDA 3.0-3.6 V (thick-oxide g5v0d10v5 devices only, except the thin ZTC diode M2), VCCD
-1.62-1.98 V (thin-oxide 1.8 V devices), VSSA and VSSD are one substrate (0 V). VREFADC is a 1.6 V
-bench reference.
+This page gives the interface of every leaf block in cells/, one subcircuit a file, as the levels
+in levels/ wire them, and the placement of the two drawn blocks. Port order is the subcircuit's.
+Levels are the benches' figures at tt unless a corner is named; budgets are typical currents while
+converting.
 
-## Bias distribution
-ztc_core sources its temperature-stable current I (3.8 uA at tt) through cascoded pfet_g5v0d10v5
-mirrors. Each op amp takes a bias current of I/4 = 0.95 uA *sourced into* its `IB` pin from VDDA by
-the core; the op amp sinks it in an nfet_g5v0d10v5 diode to VSSA (IB sits at one thick NMOS Vgs,
-0.7-1.2 V) and mirrors it as it needs. A bench replaces the core with an ideal 1 uA source from
-VDDA into IB. trim_dac takes its reference current (about 0.22 uA) the same way at `ITR`.
+## 2. Supplies and shared conventions
 
-## Analog front end (VDDA)
+VDDA is 3.0 to 3.6 V and carries thick-oxide g5v0d10v5 devices only, except the thin ZTC diode M2.
+VCCD is 1.62 to 1.98 V and carries thin-oxide 1.8 V devices. VSSA and VSSD are one substrate at
+0 V. VREFADC is the chip's 1.6 V converter reference.
+
+Every undrawn cell and every net between blocks carries an estimated wire capacitance of 0.1 fF per
+micrometre of expected route, written beside it in the netlist. The drawn blocks, ztc_core and op1,
+carry none: the benches simulate their capacitance-only extraction instead.
+
+## 3. Bias distribution
+
+ztc_core sources its temperature-stable current I, 3.8 uA at tt, through cascoded pfet_g5v0d10v5
+mirrors. Each op amp takes I/4 = 0.95 uA sourced into its IB pin, sinks it in a thick NMOS diode
+and mirrors it as it needs. trim_dac takes 0.22 uA the same way at ITR, as the tail of its
+amplifier.
+
+## 4. Analog front end (VDDA)
+
+The front end's blocks are listed below.
 
 | block | ports | levels | budget |
 |---|---|---|---|
-| ztc_core | VDDA VSSA PG N2 VREF5 VREF18 VSENSE IBOUT IB1 IB2 IB3 ITR RS0 RS1 RS2 RS0B RS1B RS2B | PG: mirror gate driven by op1; VREF5 1.30-1.37 V, VREF18 0.78-0.84 V, VSENSE 0.50-0.83 V falling 1.75 mV/C; RSx/RSxB VDDA-level selects | its branches: 2 I, I/4 for Ms, three I/4 bias copies, I/4 for IBOUT and for PCAS, 0.22 uA for ITR (not measured apart; the whole macro's current is the power bench's) |
-| op1 | VDDA VSSA INP INN OUT IB | INP = N2, INN = VREF5 (about 1.33 V), OUT = PG (about VDDA - 1.2 V) | 8 uA |
-| op2 | VDDA VSSA INP INN OUT IB | unity buffer of VSENSE (0.3-1.2 V range), OUT = VSB | 10 uA |
-| op3 | VDDA VSSA VX VSB INV OUT IB | VTEMP = (1 + G) VX - G VSB + I_TRIM Rf, G = Rf/Rg = 4 (2 and 8 like units); INV is the Rf-Rg node where trim_dac sinks I_TRIM; OUT = VTEMP 0.1-1.5 V into sar_limiter and sar_dac (about 10 pF while sampling) | 20 uA with Rf-Rg |
-| vref_div | VREFADC VSSA VX VCM | two strings: VX = VREFADC x 53/128 = 0.6625 V, VCM = VREFADC/2 = 0.8 V | 3.9 uA from VREFADC (limit 5), reported apart |
-| trim_dac | VDDA VSSA ITR T0 T1 T2 T3 T4 T5 T0B T1B T2B T3B T4B T5B OUT DUMP | sinks I_TRIM = TRIM x I_U (I_U = ITR/16, 13.7 nA; a step is 3.6 mV) from OUT (op3's INV), the rest of 63 I_U into DUMP (VDDA); Tx/TxB VDDA-level | 0.22 uA + 63 I_U, about 1.1 uA by those currents (not measured apart) |
-| lvlshift | VDDA VCCD VSSA A Y YB | A at VCCD level; Y = A and YB = not A at VDDA level; no static current; Y low while VCCD is off | nine copies, 1 uA in all |
+| ztc_core | VDDA VSSA PG N2 VREF5 VREF18 VSENSE IBOUT IB1 IB2 IB3 ITR RS0 RS1 RS2 RS0B RS1B RS2B | PG is the mirror gate, driven by op1; VREF5 1.30-1.40 V, VREF18 0.78-0.86 V, VSENSE 0.50-0.83 V falling 1.75 mV/C; R = R0 (1 + 0.04 (RSEL - 4)) of 28 equal units | 2 I, I/4 each for Ms, IBOUT, PCAS and three bias copies, 0.22 uA for ITR |
+| op1 | VDDA VSSA INP INN OUT IB | INP = N2, INN = VREF5, OUT = PG, about VDDA - 1.2 V | 8 uA |
+| op2 | VDDA VSSA INP INN OUT IB | unity buffer of VSENSE, OUT = VSB | 10 uA |
+| op3 | VDDA VSSA VX VSB INV OUT IB | VTEMP = (1 + G) VX - G VSB + I_TRIM Rf, G = Rf/Rg = 4 (8 and 2 like units); INV is the Rf-Rg node | 20 uA with Rf and Rg |
+| vref_div | VREFADC VSSA VX VCM VH | VX = VREFADC x 53/128 = 0.6625 V, VH = VREFADC x 100/128 = 1.25 V, VCM = VREFADC/2 | 3.9 uA from VREFADC (limit 5), reported apart |
+| trim_dac | VDDA VSSA ITR VH T0..T5 T0B..T5B OUT DUMP | sinks TRIM x I_U from OUT (op3's INV), the rest of 63 I_U into DUMP; I_U = VH / (96 RT) = 13.2 nA with RT thirty Rf units, a step of 3.50 mV (nominal transfer) | about 2.3 uA by its branch currents: RT 1.27, the reference 0.21, the sinks 0.83 |
+| lvlshift | VDDA VCCD VSSA A Y YB | Y = A and YB = not A at VDDA levels; Y low while VCCD is off or below about 0.8 V | nine copies, 0.07-0.39 uA in all |
 
-## Converter (VCCD, VREFADC)
+## 5. Converter (VCCD, VREFADC)
+
+The converter's blocks are listed below; levels/siatherm.spice joins them in the level converter.
 
 | block | ports | levels | budget |
 |---|---|---|---|
-| sar_limiter | VDDA VCCD VSSA IN OUT | IN = VTEMP (VDDA side); OUT = VTEMP_L, thin side, never above VCCD, cut off while VCCD is off | 1 uA |
-| sar_dac | VCCD VSSD VREFADC VIN VCM SAMPLE B7 B6 B5 B4 B3 B2 B1 B0 TOP VCMS | VIN = VTEMP_L; SAMPLE high: bottom plates on VIN, top plate and VCMS on VCM; SAMPLE low: bottom plate i on VREFADC when Bi is high, else on VSSD. TOP and VCMS go to sar_comp | 2 uA |
-| sar_comp | VCCD VSSD INP INN CLK OUT | INP = VCMS, INN = TOP; on CLK rising OUT goes high when INP > INN and holds until the next rising edge | 2 uA |
-| sar_ctrl (rtl/, SystemVerilog; in the chain under d_cosim) | CLK RST_N START CMP -> SAMPLE CMP_CLK B[7:0] DOUT[7:0] EOC | CMP high: the input is above the trial level, the bit is kept | 3 uA at 32.768 kHz |
+| sar_limiter | VDDA VCCD VSSA IN OUT | IN = VTEMP; OUT = VTL, the thin side, never above VCCD, cut off while VCCD is off | 1 uA |
+| sar_dac | VCCD VSSD VREFADC VIN VCM SAMPLE B7..B0 TOP VCMS | SAMPLE high: bottom plates on VIN, TOP and VCMS on VCM. SAMPLE low: bottom plate i on VREFADC when Bi is high, else on VSSD through a soft ground. VCMS holds on 256 of the array's own units | 2 uA |
+| sar_comp | VCCD VSSD INP INN CLK OUT | INP = VCMS, INN = TOP; on CLK rising OUT goes high when INP > INN and holds | 2 uA |
+| sar_ctrl (rtl/, SystemVerilog, under d_cosim in the chain) | CLK RST_N START CMP, SAMPLE CMP_CLK B[7:0] DOUT[7:0] EOC | B takes 0x80 one CLK before SAMPLE falls; eight trials; reset holds SAMPLE high so that the array tracks | 3 uA at 32.768 kHz |
 
 The code is DOUT = floor(256 x VTEMP / VREFADC), rising with temperature; one LSB is 6.25 mV.
+
+## 6. Analog pins
+
+VREF5 and VREF18 sit inside the core loop. Each takes at most 10 pF and gate loads only, with
+leakage under 1 nA: the op1_loop bench runs with 10 pF on both, on VREF18 alone and on VREF5
+alone. IBOUT sources I/4 into a node between 0.5 V and VDDA - 1 V.
+
+## 7. Drawn blocks
+
+ztc_core and op1 are drawn by layout/ztc_core.tcl and layout/op1.tcl (`make layout`), which place
+the kit's device PCells and draw the wiring. Each drawn block has a configuration of its own,
+signoff/ztc_core.toml and signoff/op1.toml, with DRC, LVS and one row on the block alone.
+doc/ztc_core.png and doc/op1.png are drawn by layout/png.py.
+
+### 7.1 ztc_core, 187 x 150 um
+
+The core is laid out in rows, from the bottom.
+
+1. Row R holds R's 28 units between two dummy units. The switched units sit symmetrically in the
+   main part (seg2 at positions 7, 13, 16, 22, seg1 at 10 and 19, seg0 at 14), so that a gradient
+   along the row moves R0 and its steps alike. The three RSEL switches sit at the row's right end
+   in their own p-tap ring. M2's four thin units and their end dummies sit in a separate p-tap
+   ring away from the thick-oxide area.
+2. Row N holds M1's four units symmetric about NCS, the PCAS-bias copy that is itself an M1 unit
+   (dummy, A, B, NCS, C, D, dummy), and the start-up NMOS, in one p-tap ring.
+3. The PMOS mirror shares one n-well with an n-tap ring. The M1 (1), R-M2 (2) and Ms (S) units
+   interdigitate as 1 2 1 2 S 2 1 2 1 on one centroid between dummies, each cascode under its
+   unit. The IBOUT, IB1 and IB2 copies sit at the left, IB3 and the trim reference at the right,
+   and the ten start-up PMOS stand in a column at the well's right end.
+4. The eight 25 x 25 um MIM units of the compensation capacitor sit at the top left, PG on the top
+   plate. Ms's four units and their end dummies stand to the right in their own p-tap ring, with
+   tap columns between the units.
+
+N2's track lies at the edge of its channel beside VREF5 only: its coupling to PCAS cost 3 deg of
+loop phase margin in the first cut.
+
+### 7.2 op1, 98 x 90 um
+
+op1 is six rows, each wired into a channel of metal3 tracks below it, from the bottom.
+
+1. Bias: dummy, MN1, MT1, MB0, MT2, MN2, dummy; the two tail units sit either side of the
+   reference diode.
+2. The input pair, two units a side, ABBA between end dummies.
+3. The NMOS mirror's bottom devices, ABBA between end dummies.
+4. The NMOS cascodes and the NCB diode.
+5. The PMOS folding sources, common-centroid, with the PB diode and NCB's source, in the n-well.
+6. The PMOS cascodes and the PCB diode, in the n-well.
+
+A p-tap ring closes the block; the n-well has an n-tap ring inside and a p-tap ring outside, and a
+tap bar under each row keeps every diffusion within 15 um of a tap.

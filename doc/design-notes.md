@@ -185,3 +185,23 @@ ZTC sweep ("ZTC sweep of the Siatherm core", `make ztc`).
    they conduct; the sampling gate, whose delay chain lags the ramp, is half on at the same moment
    and carries the bottom plates' 1.6 V onto VTL, which then floats at 1.6-1.8 V until the
    limiter's clamp is biased, about 0.5 us after VCCD is up. Not in sar_limiter: VTEMP was 0.004 V.
+45. **The crossings, run once outside CI** (signoff/crossings.toml, one bench at a time:
+   `signoff sim signoff/crossings.toml BENCH --corner C`). Four corners pair a device corner with
+   rails, temperature or a resistor corner that the sign-off corners never pair it with:
+   ss_cold_nominal_res (ss, -40 C, 3.0 V, 1.62 V, nominal res and cap), ff_hot_low_rails (ff,
+   125 C, 3.0 V, 1.62 V, low res and cap), ff_high_res (ff, 125 C, 3.0 V, 1.62 V, high res and
+   cap) and ss_low_res (ss, -40 C, 3.0 V, 1.62 V, low res and cap). Run on the drawn core and op1,
+   nominal devices: ztc_core, op1, op1_loop, op2, op3, limiter, rsel and tempco at each.
+   - ztc_core, op1, op1_loop, op2, op3, limiter and rsel meet every row at all four. The core
+     current is 2.69 uA at ff_high_res and 5.16 uA at ss_low_res (ztc_core bench); the least
+     op1_loop headroom is the core mirror's 0.17 V at ff_high_res; RSEL leakage at 125 C reaches
+     0.0995 % at ff_high_res, just inside its 0.1 %.
+   - tempco misses at two crossings with RSEL at its mid code, because R's corner moves the core
+     current off M1's ZTC: ff_high_res gives VTEMP up to 1.536 V, VREF5 drift 261 ppm/C and a core
+     current below the alive window; ss_low_res gives VTEMP down to 0.066 V and 321 ppm/C. RSEL
+     exists to re-centre R: at RSEL 0, ff_high_res meets every tempco row (1.460 V, 101.5 ppm/C,
+     3.65 uA); at RSEL 7, ss_low_res has 196 ppm/C but VTEMP's lowest point is 0.091 V at TRIM 32,
+     below 0.1 V before the trim raises it (scratch tempco decks with RSEL set, same corners).
+     Listed in signoff/pending as crossing-ss-low-res; the trim row itself is not run there.
+   - ss_cold_nominal_res meets every row (VTEMP down to 0.1007 V, VREF5 drift 146 ppm/C, over
+     the 120 ppm/C stretch). The converter's crossings are in its own notes below.
