@@ -1,60 +1,44 @@
-limiter bench: sar_limiter (thin-side clamp, pass error, settling) and lvlshift (levels, VCCD off)
-* Supplies are PWL sources altered run by run; each block has its own ammeters.
-* IN stands for op3's output: in the supply-order runs it follows VDDA up to 3.6 V (op3 railing).
-* Figures:
-*   vout_max_thin_v      highest OUT (the thin side) over both supply orders, IN driven to 3.6 V:
-*                        VDDA (and IN) ramp in 10 us with VCCD off, then VCCD ramps in 10 us;
-*                        and VCCD first, then VDDA
-*   vout_over_vccd_mv    highest OUT - VCCD over both orders while VCCD is on (above 0.5 V)
-*   vout_vccd_off_v      OUT with VDDA and IN at 3.6 V and VCCD off
-*   pass_err_mv          OUT - IN at IN = 1.5 V, VCCD = 1.62 V, VDDA = vdd, static (end of 200 us)
-*   settle_lsb           |v(C) - 1.5 V| in LSB (6.25 mV) after 61 us: 10 pF from 0 V switched
-*                        (1 kOhm, the sampling gate) onto OUT, IN = 1.5 V, VCCD = 1.62 V
-*   ls_y_vccd_off_v      highest Y of the two level shifters (A tied high and low) while VCCD is off
-*                        and VDDA is on, in either order; ls_yb_vccd_off_v their lowest YB
-*   ls_y_vccd_drop_v     Y of the A-high copy from 20 us after VCCD drops to 0 V with VDDA on
-*   ls_ok                1 when Y and YB follow A (Y within 10 % of a rail, the right one) at the
-*                        corner's rails and at VDDA = 3.6 V with VCCD = 1.62 V (weakest pull-down)
-*   idd_limiter_ua       sar_limiter's current from VDDA and IN (op3) at IN = 1.5 V, VCCD = 1.62 V
-*   idd_limiter_vccd_ua  its net current from VCCD, same run (negative: the replica's current,
-*                        which flows into VCCD, exceeds the clamp's bias)
-*   idd_ls_ua            one level shifter's current from both rails, static, the larger of A high
-*                        and A low; idd_ls9_ua is nine copies
+* ============================================================================
+* limiter: sar_limiter and lvlshift across supply orders
+* ============================================================================
+* IN stands for op3's output, which follows VDDA up to 3.6 V while op3 rails. The supplies are PWL
+* sources altered run by run; each block has its own ammeters.
 
-* corner supplies, read by an operating point at the start
-VPA pva 0 {vdd}
-VPC pvc 0 {vccd}
-RPA pva 0 1meg
-RPC pvc 0 1meg
+* ---- corner supplies, read by an operating point at the start --------------
+VPA   pva  0    {vdd}
+VPC   pvc  0    {vccd}
+RPA   pva  0    1meg
+RPC   pvc  0    1meg
 
-VA vdda 0 PWL(0 0 10u 3.6)
-VC vccd 0 PWL(0 0 50u 0 60u 1.8)
-VIN in 0 PWL(0 0 10u 3.6)
-VAPU apu 0 PWL(0 1 1 1)
+* ---- rails and IN ----------------------------------------------------------
+VA    vdda 0    PWL(0 0 10u 3.6)
+VC    vccd 0    PWL(0 0 50u 0 60u 1.8)
+VIN   in   0    PWL(0 0 10u 3.6)
+VAPU  apu  0    PWL(0 1 1 1)
 
-* sar_limiter with the DAC's sampling capacitor behind a switch
-VAL vdda val 0
-VCL vccd vcl 0
-VIL in il 0
-X1 val vcl 0 il out sar_limiter
-SSAM out cs ssam 0 swmod
-VSSAM ssam 0 PWL(0 0 1 0)
+* ---- sar_limiter, sampling capacitor behind a switch -----------------------
+VAL   vdda val  0
+VCL   vccd vcl  0
+VIL   in   il   0
+X1    val  vcl  0 il out sar_limiter
+SSAM  out  cs   ssam 0 swmod
+VSSAM ssam 0    PWL(0 0 1 0)
 .model swmod sw vt=0.5 vh=0.1 ron=1k roff=1e12
-CS cs 0 10p
-COUT out 0 0.5p
+CS    cs   0    10p
+COUT  out  0    0.5p
 
-* level shifters: A tied high (to VCCD), A tied low, A pulsed at VCCD level
-VAL1 vdda va1 0
-VCL1 vccd vc1 0
-XL1 va1 vc1 0 vc1 y1 yb1 lvlshift
-VAL2 vdda va2 0
-VCL2 vccd vc2 0
-XL2 va2 vc2 0 0 y2 yb2 lvlshift
-BA3 a3 0 V = v(vccd)*v(apu)
-XL3 vdda vccd 0 a3 y3 yb3 lvlshift
-CL1 y1 0 5f
-CL2 y2 0 5f
-CL3 y3 0 5f
+* ---- level shifters: A high, A low, A pulsed -------------------------------
+VAL1  vdda va1  0
+VCL1  vccd vc1  0
+XL1   va1  vc1  0 vc1 y1 yb1 lvlshift
+VAL2  vdda va2  0
+VCL2  vccd vc2  0
+XL2   va2  vc2  0 0 y2 yb2 lvlshift
+BA3   a3   0    V = v(vccd)*v(apu)
+XL3   vdda vccd 0 a3 y3 yb3 lvlshift
+CL1   y1   0    5f
+CL2   y2   0    5f
+CL3   y3   0    5f
 
 .control
 op
@@ -63,7 +47,7 @@ let vcc = v(pvc)
 set vdd = "$&vdd"
 set vcc = "$&vcc"
 
-* ---- 1: VDDA and IN first (VCCD off), then VCCD ------------------------------------------------
+* ---- 1: VDDA and IN first, VCCD off, then VCCD -----------------------------
 alter @VA[pwl] = [ 0 0 10u 3.6 ]
 alter @VIN[pwl] = [ 0 0 10u 3.6 ]
 alter @VC[pwl] = [ 0 0 50u 0 60u $vcc ]
@@ -91,7 +75,8 @@ set ybb = "$&ybb"
 set yon1 = "$&yon1"
 set yon2 = "$&yon2"
 
-* ---- 2: VCCD first, then VDDA and IN -----------------------------------------------------------
+* ---- 2: VCCD first, then VDDA and IN ---------------------------------------
+* vout_max_thin_v and vout_over_vccd_mv over both orders, IN driven to 3.6 V
 alter @VC[pwl] = [ 0 0 10u $vcc ]
 alter @VA[pwl] = [ 0 0 50u 0 60u 3.6 ]
 alter @VIN[pwl] = [ 0 0 50u 0 60u 3.6 ]
@@ -114,7 +99,8 @@ echo "ls_yb_vccd_off_v = $&ls_yb_vccd_off_v"
 let ord_ok = ($yon1 gt 3.24) and ($yon2 lt 0.36) and (yon3 gt 3.24) and (yon4 lt 0.36)
 set ord_ok = "$&ord_ok"
 
-* ---- 3: static pass error and settling, IN = 1.5 V, VCCD = 1.62 V, VDDA = vdd -----------------
+* ---- 3: pass error and settling, IN 1.5 V, VCCD 1.62 V ---------------------
+* settle_lsb: 10 pF from 0 V switched onto OUT through 1 kOhm, after 61 us
 alter @VA[pwl] = [ 0 $vdd 1 $vdd ]
 alter @VC[pwl] = [ 0 1.62 1 1.62 ]
 alter @VIN[pwl] = [ 0 1.5 1 1.5 ]
@@ -135,7 +121,8 @@ let idd_limiter_vccd_ua = qc/49u*1e6
 echo "idd_limiter_ua = $&idd_limiter_ua"
 echo "idd_limiter_vccd_ua = $&idd_limiter_vccd_ua"
 
-* ---- 4: level shifters with both rails on: A pulsed; corner rails, then 3.6 V with 1.62 V -----
+* ---- 4: level shifters, A pulsed, both rails on ----------------------------
+* ls_ok: Y and YB follow A at the corner's rails and at 3.6 V with 1.62 V, the weakest pull-down
 alter @VSSAM[pwl] = [ 0 0 1 0 ]
 alter @VA[pwl] = [ 0 $vdd 1 $vdd ]
 alter @VC[pwl] = [ 0 $vcc 1 $vcc ]
@@ -178,7 +165,7 @@ echo "ls_ok = $&ls_ok"
 echo "idd_ls_ua = $idd_ls_ua"
 echo "idd_ls9_ua = $idd_ls9_ua"
 
-* ---- 5: VCCD drops after both rails were on, A high on the first copy ----
+* ---- 5: VCCD drops with VDDA on, A high ------------------------------------
 alter @VA[pwl] = [ 0 $vdd 1 $vdd ]
 alter @VC[pwl] = [ 0 $vcc 40u $vcc 41u 0 ]
 alter @VAPU[pwl] = [ 0 1 1 1 ]

@@ -1,9 +1,6 @@
 * ============================================================================
 * supply: VTEMP at VDDA 3.0 and 3.6 V
 * ============================================================================
-* |VTEMP(3.6 V) - VTEMP(3.0 V)| divided by the slope that this run measures (-40 and 125 C
-* endpoints at the corner's VDDA), at the row's temperature. alive: VREF5 and I/4 inside their
-* windows at both 3.0 and 3.6 V.
 .include afe_fixture.spice
 
 .control
@@ -11,6 +8,8 @@ save v(vtemp) v(vref5) i(vibo) v(vdda)
 * Each analysis is a plot of its own: values cross between them as variables ($name).
 op
 set vdd0 = "$&v(vdda)"
+
+* VTEMP at the row's temperature, VDDA 3.0 and 3.6 V
 alter VDDA = 3.0
 op
 set v30 = "$&v(vtemp)"
@@ -23,6 +22,8 @@ set v36 = "$&v(vtemp)"
 set a36 = "$&v(vref5)"
 let al36 = (v(vref5) gt 1.2) * (v(vref5) lt 1.6) * (i(vibo) gt 0.75e-6) * (i(vibo) lt 2e-6)
 set al36s = "$&al36"
+
+* slope from the endpoints at the corner's VDDA
 alter VDDA = $vdd0
 dc temp -40 125 5
 * 34 points: index 0 is -40 C, index 33 is 125 C
@@ -31,6 +32,8 @@ if npts <> 34
   echo "supply: the temperature sweep gave $&npts points, 34 expected"
   quit 1
 end
+
+* shift_c: the VTEMP shift over the slope; alive at both supplies
 let slope = (v(vtemp)[33] - v(vtemp)[0])/165
 let shift = abs($v36 - $v30)/slope
 let dvm = ($v36 - $v30)*1000

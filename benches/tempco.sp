@@ -1,9 +1,7 @@
 * ============================================================================
 * tempco: VTEMP and the ZTC voltages over -40 to 125 C
 * ============================================================================
-* The deck sweeps temperature itself in 5 C steps and ignores the corner's. It writes tempco.txt
-* for the post script (python/siatherm/post.py), which prints slope, window, nonlinearity, box
-* drift and the bows, and prints here the RSEL steps of VTEMP at 25 C.
+* The sweep overrides the corner's temperature. The post script reads tempco.txt.
 .include afe_fixture.spice
 
 .control
@@ -12,8 +10,9 @@ set wr_vecnames
 save v(vtemp) v(vref5) v(vref18) v(xafe.vsense) v(xafe.vsb) i(vibo) v(vccd)
 dc temp -40 125 5
 wrdata tempco.txt v(vtemp) v(vref5) v(vref18) v(xafe.vsense) v(xafe.vsb) i(vibo)
-* RSEL steps at 25 C: VTEMP at RSEL 4, 0, 3, 5, 7 (design review R1 and R7). Each operating point
-* is its own plot, so values cross between them as variables.
+
+* RSEL steps at 25 C, from RSEL 4 to 0, 3, 5 and 7 (Siatherm review table, R1 and R7)
+* Each operating point is its own plot, so values cross between them as variables.
 option temp=25
 op
 let vcc = v(vccd)
@@ -35,6 +34,8 @@ set v5 = "$&v(vtemp)"
 alter VRS1 = $vccs
 op
 set v7 = "$&v(vtemp)"
+
+* mV a step
 let d_r0 = ($v4 - $v0)/4*1000
 let d_r3 = ($v4 - $v3)*1000
 let d_r5 = ($v5 - $v4)*1000

@@ -1,4 +1,6 @@
-"""Entry point of the benches' post scripts: python3 python/bench_post.py BENCH (from the project root)."""
+# ============================================================================
+# bench_post.py: entry point of the benches' post scripts
+# ============================================================================
 import os
 import sys
 

@@ -1,7 +1,10 @@
-"""Tests of the extraction of the specification's figures (Siatherm specification, "Its check"):
-synthetic curves with known answers, endpoints in both orders, and truncated results files."""
+# ============================================================================
+# test_extract.py: extraction of the specification's figures
+# ============================================================================
+import importlib.util
 import math
 import os
+import re
 
 import numpy as np
 import pytest
@@ -9,148 +12,183 @@ import pytest
 from siatherm import extract as ex
 from siatherm import nominal
 
-T = np.arange(-40.0, 125.0 + 1e-9, 5.0)
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+ANSWER = re.compile(r"^#\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
-def write_table(tmp_path, text, name="results.txt"):
-    p = tmp_path / name
-    p.write_text(text)
-    return str(p)
+# ---- case files ------------------------------------------------------------
+
+def split_case(name):
+    """(answers, body) of a case file: its `# name = value` lines, and the text below its header."""
+    with open(os.path.join(CASES, name)) as f:
+        text = f.read()
+    answers = {}
+    lines = text.splitlines(keepends=True)
+    k = 0
+    while k < len(lines) and lines[k].startswith("#"):
+        m = ANSWER.match(lines[k])
+        if m:
+            answers[m.group(1)] = float(m.group(2))
+        k += 1
+    return answers, "".join(lines[k:])
 
 
-# ---- synthetic curves with known answers
+def read_case(name):
+    """(answers, {column: array}) of a CSV case."""
+    answers, body = split_case(name)
+    lines = body.splitlines()
+    names = lines[0].split(",")
+    data = np.array([[float(x) for x in ln.split(",")] for ln in lines[1:]])
+    return answers, {n: data[:, i] for i, n in enumerate(names)}
+
+
+def results_file(tmp_path, name):
+    """(answers, path) of a results case, written without its header as ngspice writes it."""
+    answers, body = split_case(name)
+    path = tmp_path / name
+    path.write_text(body)
+    return answers, str(path)
+
+
+def test_cases_match_their_generator():
+    spec = importlib.util.spec_from_file_location("generate", os.path.join(CASES, "generate.py"))
+    generate = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generate)
+    written = generate.cases()
+    committed = sorted(n for n in os.listdir(CASES) if n != "generate.py" and not n.startswith("__"))
+    assert committed == sorted(written)
+    for name, text in written.items():
+        with open(os.path.join(CASES, name)) as f:
+            assert f.read() == text, f"tests/cases/{name} differs from what generate.py writes"
+
+
+# ---- synthetic curves with known answers -----------------------------------
+
 def test_slope_of_a_line():
-    v = 0.2 + 0.007 * (T + 40)
-    assert ex.endpoint_slope(T, v) == pytest.approx(0.007, rel=1e-12)
-    assert ex.endpoint_inl_c(T, v) == pytest.approx(0.0, abs=1e-9)
+    answers, c = read_case("line.csv")
+    t, v = c["temp_c"], c["vtemp_v"]
+    assert ex.endpoint_slope(t, v) == pytest.approx(answers["expected_slope_v_c"], rel=1e-12)
+    assert ex.endpoint_inl_c(t, v) == pytest.approx(answers["expected_inl_c"], abs=1e-9)
 
 
 def test_nonlinearity_of_a_parabola():
-    # v = s t + a (t - 42.5)^2 - a 82.5^2: endpoints on the line of slope s, largest distance
-    # a 82.5^2 at 42.5 C, so the nonlinearity is a 82.5^2 / s in C.
-    s, a = 0.007, 2e-7
-    v = s * T + a * (T - 42.5) ** 2
-    assert ex.endpoint_slope(T, v) == pytest.approx(s, rel=1e-9)
-    # the grid has no point at 42.5 C: the largest distance is at 40 or 45 C
-    expected = a * (82.5 ** 2 - 2.5 ** 2) / s
-    assert ex.endpoint_inl_c(T, v) == pytest.approx(expected, rel=1e-9)
-    assert ex.bow(T, v) == pytest.approx(-a * (82.5 ** 2 - 2.5 ** 2), rel=1e-9)
+    # No grid point at 42.5 C: the largest distance is at 40 or 45 C
+    answers, c = read_case("parabola.csv")
+    t, v = c["temp_c"], c["vtemp_v"]
+    assert ex.endpoint_slope(t, v) == pytest.approx(answers["expected_slope_v_c"], rel=1e-9)
+    assert ex.endpoint_inl_c(t, v) == pytest.approx(answers["expected_inl_c"], rel=1e-9)
+    assert ex.bow(t, v) == pytest.approx(answers["expected_bow_v"], rel=1e-9)
 
 
 def test_box_drift_of_a_known_curve():
-    # VREF5 = 1.35 V with a 10 mV parabola: (max - min) / (V(25) x 165) in ppm/C
-    v = 1.35 + 10e-3 * (1 - ((T - 42.5) / 82.5) ** 2)
-    v25 = 1.35 + 10e-3 * (1 - ((25 - 42.5) / 82.5) ** 2)
-    expected = (v.max() - v.min()) / (v25 * 165) * 1e6
-    assert ex.box_drift_ppm(T, v) == pytest.approx(expected, rel=1e-12)
+    answers, c = read_case("box_drift.csv")
+    expected = answers["expected_box_drift_ppm_c"]
+    assert ex.box_drift_ppm(c["temp_c"], c["vref5_v"]) == pytest.approx(expected, rel=1e-12)
     assert 40 < expected < 50
 
 
 def test_temp_read_back_inverts_the_transfer():
-    v = 0.25 + 0.0067 * (T + 40) + 1e-6 * (T - 42.5) ** 2
-    for t in (-40.0, -12.5, 25.0, 77.7, 125.0):
-        vt = float(np.interp(t, T, v))
-        assert ex.temp_from_v(T, v, vt) == pytest.approx(t, abs=1e-9)
+    _, c = read_case("read_back.csv")
+    _, points = read_case("read_back_points.csv")
+    for vt, t in zip(points["vtemp_v"], points["expected_temp_c"]):
+        assert ex.temp_from_v(c["temp_c"], c["vtemp_v"], vt) == pytest.approx(t, abs=1e-9)
 
 
 def test_ideal_code():
-    assert ex.ideal_code(0.0) == 0
-    assert ex.ideal_code(1.6 / 256 * 100 + 1e-9) == 100
-    assert ex.ideal_code(1.6 / 256 * 100 - 1e-9) == 99
-    assert ex.ideal_code(5.0) == 255
+    _, c = read_case("ideal_codes.csv")
+    for v, code in zip(c["vtemp_v"], c["expected_code"]):
+        assert ex.ideal_code(v) == int(code)
 
 
 def test_trim_from_edge_known_answer():
-    # a part 10 mV above nominal, steps of 3.35 mV: nominal VTEMP(25 C) 0.675 V
-    step, vn, off = 3.35e-3, 0.675, 10e-3
-    lsb = 1.6 / 256
-    edge = round(vn / lsb)
-    k_nom = 32 + (edge * lsb - vn) / step
-    codes = {k: ex.ideal_code(vn + off + (k - 32) * step) for k in range(64)}
-    trim = ex.trim_from_edge(codes, edge, k_nom)
-    after = vn + off + (trim - 32) * step
-    assert abs(after - vn) <= step  # within a step of nominal, i.e. 0.5 C
-    assert trim == 32 - round(off / step) or abs(trim - (32 - off / step)) <= 1
+    a, c = read_case("trim_edge.csv")
+    codes = {int(k): int(code) for k, code in zip(c["trim"], c["code"])}
+    trim = ex.trim_from_edge(codes, int(a["edge_code"]), a["k_nominal"])
+    after = a["nominal_vtemp_v"] + a["offset_v"] + (trim - 32) * a["step_v"]
+    assert abs(after - a["nominal_vtemp_v"]) <= a["step_v"]   # within a step, 0.5 C
+    assert abs(trim - a["ideal_trim"]) <= 1
 
 
 def test_trim_edge_outside_range_fails():
-    codes = {k: 200 for k in range(64)}
+    a, c = read_case("trim_out_of_reach.csv")
+    codes = {int(k): int(code) for k, code in zip(c["trim"], c["code"])}
     with pytest.raises(ex.ResultsError, match="beyond the trim's reach"):
-        ex.trim_from_edge(codes, 108, 32.0)
+        ex.trim_from_edge(codes, int(a["edge_code"]), a["k_nominal"])
 
 
-# ---- endpoints given in both orders
+# ---- endpoints given in both orders ----------------------------------------
+
 def test_endpoints_in_both_orders(tmp_path):
-    v = 0.2 + 0.007 * (T + 40) + 3e-7 * (T - 42.5) ** 2
-    fwd = (ex.endpoint_slope(T, v), ex.endpoint_inl_c(T, v), ex.box_drift_ppm(T, v))
-    rev = (ex.endpoint_slope(T[::-1], v[::-1]), ex.endpoint_inl_c(T[::-1], v[::-1]),
-           ex.box_drift_ppm(T[::-1], v[::-1]))
-    assert fwd == pytest.approx(rev, rel=1e-12)
-    # and a sweep that runs 125 -> -40 in a results file
-    text = "temp-sweep v(vtemp)\n" + "".join(f"{t:g} {x:.9e}\n" for t, x in zip(T[::-1], v[::-1]))
-    tb = ex.read_table(write_table(tmp_path, text))
-    assert ex.endpoint_slope(tb["temp-sweep"], tb["v(vtemp)"]) == pytest.approx(fwd[0], rel=1e-9)
+    answers, fwd_path = results_file(tmp_path, "sweep_forward.txt")
+    _, rev_path = results_file(tmp_path, "sweep_reversed.txt")
+    figures = []
+    for path in (fwd_path, rev_path):
+        tb = ex.read_table(path, columns=["v(vtemp)"])
+        t, v = tb["temp-sweep"], tb["v(vtemp)"]
+        figures.append((ex.endpoint_slope(t, v), ex.endpoint_inl_c(t, v), ex.box_drift_ppm(t, v)))
+    fwd, rev = figures
+    assert rev == pytest.approx(fwd, rel=1e-12)
+    expected = (answers["expected_slope_v_c"], answers["expected_inl_c"], answers["expected_box_drift_ppm_c"])
+    assert fwd == pytest.approx(expected, rel=1e-6)
 
 
-# ---- truncated results files must fail with a clear error
-def _good_text():
-    return "temp-sweep v(vtemp) v(vref5)\n" + "".join(
-        f"{t:g} {0.2 + 0.007 * (t + 40):.9e} {1.33:.9e}\n" for t in T)
-
+# ---- truncated results files must fail with a clear error ------------------
 
 def test_good_file_reads(tmp_path):
-    tb = ex.read_table(write_table(tmp_path, _good_text()), columns=["v(vtemp)"])
-    assert len(tb["temp-sweep"]) == len(T)
+    answers, path = results_file(tmp_path, "good.txt")
+    tb = ex.read_table(path, columns=["v(vtemp)"])
+    assert len(tb["temp-sweep"]) == answers["expected_rows"]
 
 
 def test_truncated_mid_line_fails(tmp_path):
-    text = _good_text()
-    cut = text[: text.rfind("\n", 0, len(text) - 1) + 12]   # the last line cut short
+    _, path = results_file(tmp_path, "truncated_mid_line.txt")
     with pytest.raises(ex.ResultsError, match="truncated|not all numbers"):
-        ex.read_table(write_table(tmp_path, cut))
+        ex.read_table(path)
 
 
 def test_truncated_sweep_fails(tmp_path):
-    lines = _good_text().splitlines()
-    text = "\n".join(lines[:20]) + "\n"          # stops at 55 C
-    tb = ex.read_table(write_table(tmp_path, text))
+    _, path = results_file(tmp_path, "truncated_sweep.txt")
+    tb = ex.read_table(path)
     with pytest.raises(ex.ResultsError, match="truncated"):
         ex.endpoint_slope(tb["temp-sweep"], tb["v(vtemp)"])
 
 
 def test_header_only_fails(tmp_path):
+    _, path = results_file(tmp_path, "header_only.txt")
     with pytest.raises(ex.ResultsError, match="truncated"):
-        ex.read_table(write_table(tmp_path, "temp-sweep v(vtemp)\n"))
+        ex.read_table(path)
 
 
 def test_empty_and_missing_files_fail(tmp_path):
+    _, path = results_file(tmp_path, "empty.txt")
     with pytest.raises(ex.ResultsError, match="empty"):
-        ex.read_table(write_table(tmp_path, ""))
+        ex.read_table(path)
     with pytest.raises(ex.ResultsError, match="can't read"):
         ex.read_table(str(tmp_path / "nothere.txt"))
 
 
 def test_missing_column_fails(tmp_path):
+    _, path = results_file(tmp_path, "good.txt")
     with pytest.raises(ex.ResultsError, match="no column"):
-        ex.read_table(write_table(tmp_path, _good_text()), columns=["v(vsense)"])
+        ex.read_table(path, columns=["v(vsense)"])
 
 
 def test_coarse_sweep_fails():
-    t = np.arange(-40.0, 125.1, 15.0)
+    _, c = read_case("coarse_sweep.csv")
     with pytest.raises(ex.ResultsError, match="wider than"):
-        ex.endpoint_inl_c(t, 0.007 * t)
+        ex.endpoint_inl_c(c["temp_c"], c["vtemp_v"])
 
 
-def test_truncated_nominal_transfer_fails(tmp_path):
-    p = tmp_path / "nominal.csv"
-    p.write_text("# trim_step_v = 3.35e-3\ntemp_c,vtemp_v\n-40,0.25\n-35,0.28\n")
+def test_truncated_nominal_transfer_fails():
     with pytest.raises(ex.ResultsError, match="truncated"):
-        nominal.read(str(p))
+        nominal.read(os.path.join(CASES, "nominal_truncated.csv"))
 
+
+# ---- the committed nominal transfer ----------------------------------------
 
 def test_committed_nominal_transfer_reads():
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    t, v, step = nominal.read(os.path.join(root, "data", "nominal-transfer.csv"))
+    t, v, step = nominal.read(os.path.join(ROOT, "data", "nominal-transfer.csv"))
     assert len(t) == 34 and t[0] == -40 and t[-1] == 125
     assert np.all(np.diff(v) > 0)
     assert 2e-3 < step < 5e-3

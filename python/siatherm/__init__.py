@@ -1,1 +1,3 @@
-"""Siatherm: extraction of the specification's figures, the ZTC sweep, the nominal transfer and the trim."""
+# ============================================================================
+# siatherm: the project's Python package
+# ============================================================================

@@ -1,22 +1,23 @@
-"""Figures of the specification's rows from a run's results (Siatherm specification, "Its check").
-
-The results file is ngspice's `wrdata` with `set wr_vecnames` and `set wr_singlescale`: a header line
-of column names, then one row of numbers per sweep point. Everything here fails loudly: a missing
-file or column, a short or ragged row, a sweep that doesn't reach both ends of -40..125 C.
-"""
+# ============================================================================
+# extract.py: figures of the specification's rows from results
+# ============================================================================
+# A results file is ngspice's wrdata with wr_vecnames and wr_singlescale: a line of column names,
+# then a row a sweep point. A damaged file or a short sweep raises ResultsError, never a figure.
 import math
 
 import numpy as np
 
-T_LO, T_HI, T_MID = -40.0, 125.0, 25.0
+T_LO, T_HI, T_MID = -40.0, 125.0, 25.0   # C
 
+
+# ---- results files ---------------------------------------------------------
 
 class ResultsError(ValueError):
     """A results file that can't give the figures asked of it."""
 
 
 def read_table(path, columns=None, min_rows=2):
-    """Read a wrdata table into {name: numpy array}. columns: names that must be present."""
+    """A wrdata table as {name: array}; columns must be present."""
     try:
         with open(path) as f:
             lines = [ln for ln in f.read().splitlines() if ln.strip()]
@@ -55,8 +56,10 @@ def _is_number(s):
         return False
 
 
+# ---- figures ---------------------------------------------------------------
+
 def _sorted_span(t, v, lo=T_LO, hi=T_HI, step_max=5.0):
-    """t and v sorted by temperature, checked to cover lo..hi with steps of at most step_max."""
+    """t and v sorted by temperature, checked to cover lo..hi in steps of at most step_max."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.ndim != 1 or len(t) < 2:
@@ -75,13 +78,13 @@ def _sorted_span(t, v, lo=T_LO, hi=T_HI, step_max=5.0):
 
 
 def endpoint_slope(t, v, lo=T_LO, hi=T_HI):
-    """(v(hi) - v(lo)) / (hi - lo), in v's unit per C; the endpoints may be given in either order."""
+    """(v(hi) - v(lo)) / (hi - lo), in v's unit per C; endpoints in either order."""
     t, v = _sorted_span(t, v, lo, hi)
     return (np.interp(hi, t, v) - np.interp(lo, t, v)) / (hi - lo)
 
 
 def endpoint_inl_c(t, v, lo=T_LO, hi=T_HI):
-    """Largest distance of v from the line through its lo and hi points, divided by that line's slope (C)."""
+    """Largest distance from the endpoint line over its slope, in C."""
     t, v = _sorted_span(t, v, lo, hi)
     s = endpoint_slope(t, v, lo, hi)
     if s == 0:
@@ -91,7 +94,7 @@ def endpoint_inl_c(t, v, lo=T_LO, hi=T_HI):
 
 
 def box_drift_ppm(t, v, lo=T_LO, hi=T_HI, t_ref=T_MID):
-    """Box-method drift: (max - min) / (v(t_ref) x (hi - lo)), in ppm/C, over lo..hi."""
+    """Box drift, (max - min) / (v(t_ref) (hi - lo)), in ppm/C."""
     t, v = _sorted_span(t, v, lo, hi)
     sel = (t >= lo - 1e-9) & (t <= hi + 1e-9)
     vr = np.interp(t_ref, t, v)
@@ -101,19 +104,21 @@ def box_drift_ppm(t, v, lo=T_LO, hi=T_HI, t_ref=T_MID):
 
 
 def bow(t, v, lo=T_LO, hi=T_HI):
-    """Largest signed distance from the endpoint line, in v's unit (the 'bow' of a curve)."""
+    """Largest signed distance from the endpoint line, in v's unit."""
     t, v = _sorted_span(t, v, lo, hi)
     s = endpoint_slope(t, v, lo, hi)
     d = v - (np.interp(lo, t, v) + s * (t - lo))
     return float(d[np.argmax(np.abs(d))])
 
 
+# ---- read-back and trim ----------------------------------------------------
+
 def temp_from_v(t_nom, v_nom, v):
-    """Read a voltage back to temperature through a monotonic nominal transfer v_nom(t_nom)."""
+    """Temperature of v through a rising nominal transfer v_nom(t_nom)."""
     t_nom, v_nom = _sorted_span(t_nom, v_nom)
     if not np.all(np.diff(v_nom) > 0):
         raise ResultsError("the nominal transfer does not rise monotonically with temperature")
-    # Inside the table, interpolate; outside, extend the end segments linearly.
+    # outside the table, the end segments extended
     if v < v_nom[0]:
         return float(t_nom[0] + (v - v_nom[0]) * (t_nom[1] - t_nom[0]) / (v_nom[1] - v_nom[0]))
     if v > v_nom[-1]:
@@ -122,18 +127,16 @@ def temp_from_v(t_nom, v_nom, v):
 
 
 def ideal_code(v, vref=1.6, bits=8):
-    """The ideal converter's code of v: floor(2^bits v / vref), clipped to the code range."""
+    """floor(2^bits v / vref), clipped to the code range."""
     return int(min(max(math.floor(v / vref * (1 << bits)), 0), (1 << bits) - 1))
 
 
 def trim_from_edge(codes_by_trim, edge_code, k_nom, trim_mid=32):
-    """TRIM from a code-edge search (design review R4).
+    """TRIM from a code-edge search (Siatherm review table, R4).
 
-    codes_by_trim: {TRIM: code at 25 C} over the TRIM codes searched (the code rises with TRIM).
-    edge_code: the code whose lower edge is searched. k_nom: the fractional TRIM at which the
-    nominal part's VTEMP(25 C) would cross that edge. The part's edge lies between the last TRIM
-    below it and the first at or above it, so it is taken half a step below the first; the trim
-    moves the part by the distance between its edge and the nominal one.
+    codes_by_trim: {TRIM: code at 25 C}, rising with TRIM. k_nom: the fractional TRIM at which the
+    nominal part crosses the lower edge of edge_code. The part's edge is taken half a step below
+    the first TRIM that reaches it; the trim moves the part by its distance from k_nom.
     """
     if not codes_by_trim:
         raise ResultsError("no TRIM codes searched")

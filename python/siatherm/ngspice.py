@@ -1,8 +1,7 @@
-"""Running ngspice in batch on the kit's combined models, one thread a run.
-
-The header is the kit's split model set for one process and one resistor/capacitor corner, the
-same files that the sign-off's decks include, so a sweep here and a bench there see one model.
-"""
+# ============================================================================
+# ngspice.py: ngspice in batch on the kit's models
+# ============================================================================
+# The header includes the same model files as the sign-off's decks, so both see one model.
 import os
 import re
 import subprocess
@@ -11,7 +10,7 @@ import tempfile
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 COMBINED = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined")
 
-# Corner name -> (MOS process, resistor and capacitor corner); the specification's three corners.
+# corner: MOS process, res/cap corner
 CORNERS = {
     "tt": ("tt", "typical"),
     "ss": ("ss", "high"),
@@ -46,7 +45,7 @@ def header(process, rescap):
 
 
 def run(deck, outputs=(), sourcepath=None):
-    """Run one deck in its own folder; return its stdout and the text of each file named in outputs.
+    """Run one deck in its own folder; its output and the text of each file in outputs.
 
     Raises SimError on any ngspice error or a missing output file."""
     files = {}

@@ -1,16 +1,8 @@
-"""The nominal transfer: VTEMP against temperature at the typical corner, nominal devices, mid codes.
-
-The specification's trim row reads VTEMP back to temperature through this transfer, and so does
-the product's one-point trim. It is a committed generated file (data/nominal-transfer.csv):
-
-    python3 -m siatherm.nominal data/nominal-transfer.csv          # write it (`make nominal`)
-    python3 -m siatherm.nominal --check data/nominal-transfer.csv  # regenerate, fail if it moved
-                                                                   # by more than 0.1 mV (`make test`)
-
-The deck is the tempco bench's circuit (benches/afe_fixture.spice with every cell) at tt: VDDA 3.3 V,
-VCCD 1.8 V, VREFADC 1.6 V, RSEL 4, TRIM 32, temperature -40..125 C in 5 C steps; then the TRIM
-step at 25 C, (VTEMP(TRIM 63) - VTEMP(TRIM 0)) / 63.
-"""
+# ============================================================================
+# nominal.py: the nominal transfer, VTEMP against temperature at tt
+# ============================================================================
+# The trim reads VTEMP back to temperature through it. data/nominal-transfer.csv is generated here,
+# and --check fails when a fresh run moves it by more than TOLERANCE_V.
 import glob
 import os
 import sys
@@ -21,8 +13,9 @@ from . import ngspice as ng
 from .fixture import afe_fixture
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-TOLERANCE_V = 1e-4
+TOLERANCE_V = 1e-4   # V
 
+# tempco's circuit at 3.3 V: the sweep, then the TRIM step at 25 C
 CONTROL = """
 .control
 set wr_singlescale
@@ -83,7 +76,7 @@ def write(path, t, v, step):
 
 
 def read(path):
-    """(temperatures, VTEMP, TRIM step in V) from a nominal-transfer file; fails on a damaged file."""
+    """(temperatures, VTEMP, TRIM step in V) of a nominal-transfer file."""
     from .extract import ResultsError
     step = None
     rows = []

@@ -1,11 +1,7 @@
-"""The datasheet's curves, drawn from a sign-off run's tempco results.
-
-    python3 -m siatherm.plots build/signoff/siatherm docs   (`make plots`, after `make signoff`)
-
-Reads spec/tempco/CORNER/tempco.txt of the run for tt, ss_cold and ff_hot and writes
-doc/vtemp.png (VTEMP against temperature, RSEL 4 and TRIM 32) and doc/vref.png (VREF5, VREF18 and
-VSENSE). The PNGs are generated files: committed with this generator, never edited.
-"""
+# ============================================================================
+# plots.py: the datasheet's curves from a sign-off run
+# ============================================================================
+# The PNGs are generated files, committed with this script and never edited.
 import os
 import sys
 

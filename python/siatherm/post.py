@@ -1,9 +1,7 @@
-"""Post scripts of the benches: read what a deck wrote in $SIGNOFF_DIR and print `name = number`.
-
-Run by the sign-off after each run of a deck (`python3 python/bench_post.py BENCH`). A missing or
-truncated results file, a missing column or a sweep that misses -40 or 125 C fails with a clear
-message and a non-zero exit; nothing is printed as a figure then.
-"""
+# ============================================================================
+# post.py: post scripts of the benches
+# ============================================================================
+# A damaged results file exits non-zero with a message and prints no figure.
 import os
 import sys
 
@@ -11,9 +9,9 @@ import numpy as np
 
 from . import extract as ex
 
-# The core is alive when VREF5 and I sit inside these windows (design review R6).
-VREF5_WINDOW = (1.20, 1.60)      # V
-I_CORE_WINDOW = (3.0, 8.0)       # uA; IBOUT carries I/4
+# alive windows (Siatherm review table, R6)
+VREF5_WINDOW  = (1.20, 1.60)     # V
+I_CORE_WINDOW = (3.0, 8.0)       # uA, IBOUT carries I/4
 
 
 def alive(vref5, i_core_ua):
@@ -32,7 +30,7 @@ def tempco(path):
                                       "i(vibo)"])
     t = tb["temp-sweep"]
     vt, v5, v18, vs = tb["v(vtemp)"], tb["v(vref5)"], tb["v(vref18)"], tb["v(xafe.vsense)"]
-    i_core = 4e6 * tb["i(vibo)"]   # IBOUT's copy is I/4, flowing into the probe source
+    i_core = 4e6 * tb["i(vibo)"]   # IBOUT's I/4 into the probe, in uA
     slope = ex.endpoint_slope(t, vt)
     figs = {
         "slope_mv_c": slope * 1e3,

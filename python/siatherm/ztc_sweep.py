@@ -1,17 +1,8 @@
-"""ZTC sweep: sizes the double-ZTC core from the kit's models (architecture plan, "Sizing the core").
-
-1. Id-Vgs of one diode-connected unit of each ZTC device (thick nfet_g5v0d10v5, thin nfet_01v8) at
-   -40, 25 and 125 C at the tt, ss and ff corners: the zero-temperature-coefficient point, where the
-   -40 and 125 C curves cross, as a voltage and a current density (uA per square, W/L = 1).
-2. The closed loop with an ideal OP1 (design review R3): two equal ideal mirror copies of I feed M1
-   and the chain R + M2; the op forces N2 = VREF5, so I = (VREF5 - VREF18)/R with the kit's
-   res_high_po R(T). Over a grid of M1's unit width and R's length, the loop is solved at every
-   temperature from -40 to 125 C in 5 C steps and the box drift of VREF5 is taken at each corner.
-   The size with the smallest worst-case drift over the corners is chosen.
-
-Run: python3 -m siatherm.ztc_sweep > doc/ztc-table.md   (from python/ on PYTHONPATH; `make ztc`)
-Each ngspice run is one thread; runs go in parallel on the cores (SIATHERM_JOBS, default 2).
-"""
+# ============================================================================
+# ztc_sweep.py: sizes the double-ZTC core from the kit's models
+# ============================================================================
+# Writes doc/ztc-table.md: the ZTC points of one unit, then M1 and R solved in the loop with an
+# ideal OP1 at every corner. SIATHERM_JOBS sets the parallel runs, one thread each.
 import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -22,25 +13,25 @@ from . import ngspice as ng
 from .extract import box_drift_ppm, endpoint_inl_c, endpoint_slope
 
 TEMPS = (-40, 25, 125)
-# (MOS process, res/cap corner): the specification's three corners, then tt with each res corner,
-# since the loop current follows R alone.
+# the three corners, then tt at each res corner: the loop current follows R alone
 LOOP_CORNERS = (("tt", "typical"), ("ss", "high"), ("ff", "low"), ("tt", "high"), ("tt", "low"))
 
-# Units of the core (architecture plan, Blocks 1: unit devices, L >= 4 um).
-THICK_UNIT = {"dev": "nfet_g5v0d10v5", "L": 8.0}   # M1: four units, W chosen here
-THIN_UNIT = {"dev": "nfet_01v8", "L": 8.0}         # M2: four units, W chosen here
-SENSE = {"dev": "nfet_g5v0d10v5", "W": 40.0, "L": 4.0, "n": 4, "share": 0.25}  # Ms at I/4
-N_UNITS = 4
-W1_GRID = (0.6, 0.65, 0.7, 0.75, 0.8)              # um, each of M1's four units
-W2_GRID = (0.7, 1.0, 1.4, 2.0)                       # um, each of M2's four units
-LR_GRID = (85, 95, 105, 115, 125, 135)               # um of res_high_po, w = 0.35 um, RSEL mid
-I_WINDOW_UA = (3.5, 7.0)                             # core current at tt, 25 C (power budget)
-# The choice: among sizes with the core current inside the window and VREF5's box drift at most
-# DRIFT_MAX at every corner (the plan's budget at the res corners; design review R3), the smallest
-# worst-case VSENSE nonlinearity. The loop current's bow enters VSENSE (see the design notes), so
-# the VREF5-only optimum (M2 at its own ZTC) leaves VSENSE 1.5-1.7 C bowed at the res corners.
+# ---- units and grids -------------------------------------------------------
+THICK_UNIT  = {"dev": "nfet_g5v0d10v5", "L": 8.0}   # M1, four units
+THIN_UNIT   = {"dev": "nfet_01v8", "L": 8.0}        # M2, four units
+SENSE       = {"dev": "nfet_g5v0d10v5", "W": 40.0, "L": 4.0, "n": 4, "share": 0.25}  # Ms at I/4
+N_UNITS     = 4
+W1_GRID     = (0.6, 0.65, 0.7, 0.75, 0.8)           # um, each M1 unit
+W2_GRID     = (0.7, 1.0, 1.4, 2.0)                  # um, each M2 unit
+LR_GRID     = (85, 95, 105, 115, 125, 135)          # um of res_high_po_0p35, RSEL mid
+I_WINDOW_UA = (3.5, 7.0)                            # core current at tt, 25 C
+# The choice is the smallest worst-case VSENSE nonlinearity among sizes inside the current window
+# and DRIFT_MAX at every corner (Siatherm review table, R3). The loop current's bow enters VSENSE:
+# M2 at its own ZTC, best for VREF5 alone, leaves VSENSE bowed 1.5-1.7 C at the res corners.
 DRIFT_MAX = 200.0   # ppm/C
 
+
+# ---- simulations -----------------------------------------------------------
 
 def diode_ztc(dev, w, l, process, vmax):
     """ZTC voltage and current of one diode-connected device at one process corner."""
@@ -78,7 +69,7 @@ def solve_loop(w1, w2, lr, process, rescap):
                    for i in range(N_UNITS))
     ms = "\n".join(f"XMS{i} vsense vsense 0 0 sky130_fd_pr__{SENSE['dev']} W={SENSE['W']} L={SENSE['L']} nf=1"
                    for i in range(SENSE["n"]))
-    # The ideal OP1 and mirrors: ctl = A (VREF5 - N2), and I = ctl uA through a smooth positive
+    # Ideal OP1 and mirrors, ctl = A (VREF5 - N2) and I = ctl uA through a smooth positive
     # function, so that no zero-current state can hold the solver.
     deck = "* ZTC core loop with an ideal OP1\n" + ng.header(process, rescap) + f"""
 B1 0 vref5 I = 0.5e-6*(v(ctl)+sqrt(v(ctl)*v(ctl)+1e-4))
@@ -108,6 +99,8 @@ wrdata hi.txt v(vref5) v(vref18) v(ctl) v(vsense)
         raise ng.SimError(f"loop lost its current at w1={w1} w2={w2} lr={lr} {process}/{rescap}")
     return a[:, 0], a[:, 1], a[:, 2], i_ua, a[:, 4]
 
+
+# ---- the table -------------------------------------------------------------
 
 def _loop_job(args):
     w1, w2, lr = args
