@@ -36,7 +36,7 @@ let vddv = v(vdda)
 set vdds = "$&vddv"
 let icore = 4e6*i(vibo)
 echo "i_core_ua = $&icore"
-* op1 headroom (design review R9): tail sink Vds, folding sources' Vsd, NMOS mirror Vds, and
+* op1 headroom (Siatherm review table, R9): tail sink Vds, folding sources' Vsd, NMOS mirror Vds, and
 * the core mirror's Vsd in the M1 and R-M2 branches
 let m_tail = v(xop1.tail)
 let m_fold = vddv - max(v(xop1.fa), v(xop1.fb))

@@ -6,7 +6,7 @@ Siatherm review table
 ========
 
 This table answers each finding of the project's design reviews: R1 to R9 from the review of the
-architecture, C1 to C3 from the second review of the plan, and R10 to R13 from the review of the
+architecture, C1 to C3 from the second review of the architecture, and R10 to R13 from the review of the
 first cut. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that shows it. "Full run" is ``signoff run signoff/siatherm.toml`` as CI runs it (the
 run named in the README's results); a "sim" is ``signoff sim signoff/siatherm.toml BENCH --corner C``.

@@ -8,8 +8,8 @@ ZTC sweep ("ZTC sweep of the Siatherm core", `make ztc`).
 
 1. **The ZTC voltages lie 0.41 V apart, not 0.54 V.** Cause: at L = 8 um the kit puts the thick
    nfet_g5v0d10v5's ZTC at 1.31 V and the thin nfet_01v8's at 0.88 V (tt; ZTC sweep, section 1);
-   the plan's 1.40 and 0.86 V were estimates. Fix: R was sized from the sweep's loop solution,
-   not from the plan's levels.
+   the first estimates of 1.40 and 0.86 V were hand figures. Fix: R was sized from the sweep's loop solution,
+   not from those estimates.
 2. **The ideal-OP1 loop fell to zero current in the sweep.** Cause: the ideal mirror was
    `max(ctl, 0)`, whose kink let Newton land on the dead state at some temperatures (drift figures
    of 10^12 ppm/C). Fix: a smooth positive mirror function, the temperature swept outward from
@@ -24,7 +24,7 @@ ZTC sweep ("ZTC sweep of the Siatherm core", `make ztc`).
    rising about 10 % would cancel the diode's own bow (0.05 C in a fixed-current test). Fix: the
    sweep sizes M1, M2 and R together; M2 at half its ZTC density (VREF18 falls, VREF5 - VREF18
    rises with R) keeps I within 4 % and the worst VSENSE nonlinearity at 1.32 C, with VREF5's box
-   drift at most 155 ppm/C (59 at tt). Still above the plan's 1.0 C budget; the specification's
+   drift at most 155 ppm/C (59 at tt). Still above the 1.0 C design budget; the specification's
    limit is 1.5 C. The parabola of VREF5 - VREF18 stays: a further fix needs a sense current with
    its own temperature shape.
 5. **One thick diode gives 1.3-1.75 mV/C, not 1.5-2.5.** Cause: the kit's nfet_g5v0d10v5 in weak
