@@ -205,3 +205,14 @@ ZTC sweep ("ZTC sweep of the Siatherm core", `make ztc`).
      Listed in signoff/pending as crossing-ss-low-res; the trim row itself is not run there.
    - ss_cold_nominal_res meets every row (VTEMP down to 0.1007 V, VREF5 drift 146 ppm/C, over
      the 120 ppm/C stretch). The converter's crossings are in its own notes below.
+46. **Open: thin devices of sar_dac above 1.98 V at ff_hot** (rows converter_thin_at_start and
+   converter_thin_in_reset; full run of the README: 2.0023 and 2.0201 V, VCCD itself 1.98 V). Three
+   attempts on the schematic (converter_guard sims at ff_hot): a thick driver for rgate, 1.9993 /
+   2.0201 V; MOS capacitors on the bit-switch gate nodes and renb, 1.9954 / 2.018 V; capacitors on
+   sdbb as well, 1.9953 / 2.0141 V. What is left is a bottom plate at -0.02 V while sdbb
+   overshoots; sar_comp's own node x2 reaches 1.9843 V, so the row also needs work in sar_comp.
+   The same attempt met thin_side_over_vccd (0.062 / 0.069 / 0.022 V at tt / ff_hot / ss_cold,
+   startup sims): a VREFADC-side detector that turns VREFI on only above VCCD of 1.30-1.44 V, a
+   pull-down on VREFI, and sampling gates held off until then. It was not landed: the converter
+   edge bench could not finish on the loaded machine, so the cell stays as the full run judged it
+   and both rows stay pending.
