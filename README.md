@@ -10,9 +10,10 @@ that current gives the sensing voltage. A buffer and a gain stage of like resist
 VTEMP (about 7 mV/°C, 0.1-1.5 V), which an 8-bit SAR converter (transmission-gate sampling, binary
 MIM array, StrongARM comparator, SystemVerilog control) digitises against a 1.6 V reference.
 
-This is the first cut of the whole chain in transistors (issue 2). The drawn and extracted core, the
-real-number model, the product's Python trim, sar_ctrl's place-and-route flow and the datasheet
-are not built yet: they stand in `signoff/pending` with every row still unmet.
+The chain is built in transistors; ztc_core and op1 are drawn in Magic Tcl, DRC clean and LVS
+matched, and every bench simulates their capacitance-only extraction. The real-number model, the
+product's Python trim, sar_ctrl's place-and-route flow and the datasheet are not built yet: they
+stand in `signoff/pending` with every row still unmet.
 
 ## Block diagram
 
@@ -41,60 +42,57 @@ LS = lvlshift, VCCD to VDDA. Ports, levels and budgets of every block: "Siatherm
 | VREFADC | analog in | 1.6 V converter reference from the chip; draws about 4 µA (two divider strings) |
 | CLK, RST_N | digital in | 32.768 kHz clock; active-low asynchronous reset |
 | START | digital in | a rising edge starts a conversion; any width from 20 ns and any CLK phase (captured and synchronised); edges during a conversion are ignored; one a millisecond is 1 kS/s |
-| D7..D0, EOC | digital out | the code, rising with temperature; EOC high for one CLK when it is new, 13-14 CLK after START (sar_cosim bench) |
+| D7..D0, EOC | digital out | the code, rising with temperature; EOC high for one CLK when it is new, 12-13 CLK after START (sar_ctrl testbench) |
 | TRIM[5:0] | static in, VCCD | output offset, 0.5 °C a step, mid code 32 |
 | RSEL[2:0] | static in, VCCD | core resistor R = R0 (1 + 0.04 (RSEL - 4)), mid code 4 |
 | VTEMP | analog out | sensor output, rising with temperature |
-| VREF5, VREF18, IBOUT | analog out | the ZTC voltages and a copy of I/4, for a later process monitor |
+| VREF5, VREF18, IBOUT | analog out | the ZTC voltages and a copy of I/4, for a later process monitor; VREF5 and VREF18 take at most 10 pF each, gate loads only |
+
+The RSEL and TRIM pins reset to 0 while VCCD is off or falls below about 0.8 V.
 
 ## Results
 
-Figures of the full sign-off run of 2026-12-23, 06:54-07:11 UTC (`signoff run signoff/siatherm.toml`,
-16 min on 8 cores; its report is build/signoff/siatherm/report.json, not committed). Verdict:
-**SIGNOFF OPEN**, not signed off: every failing row stands in `signoff/pending`. Every row was
-simulated on the schematic (no layout is drawn yet); "worst" is the worst corner and, where the
-row has them, temperature and mismatch sample.
+Figures of the full sign-off run on a fresh clone, 2026-12-23, 12:54-13:50 UTC (`bash .ci/run`,
+whose `signoff run signoff/siatherm.toml` took 51 min on 8 cores shared with other simulations;
+its report is build/signoff/siatherm/report.json, not committed). Verdict: **SIGNOFF OPEN**, not
+signed off, 55 of 62 items passed; every failing row stands in `signoff/pending`. The drawn
+blocks' own configurations, signoff/ztc_core.toml and signoff/op1.toml, gave SIGNOFF PASS in the
+same run. Every bench simulates the extracted ztc_core and op1 and the other cells' schematics;
+the schematic column is `signoff sim signoff/siatherm.toml tempco supply power --schematic` of the
+same commit.
 
-| specification row | limit | worst figure (corner) | range over the corners | verdict |
+| specification row | limit | extracted core, worst (corner) | schematic, worst | verdict |
 |---|---|---|---|---|
-| slope | >= 6 mV/°C | 6.954 mV/°C (ff_hot) | 6.954-7.068 | met (schematic) |
-| window, lowest VTEMP | >= 0.1 V | 0.137 V (ss_cold) | 0.137-0.266 | met (schematic) |
-| window, highest VTEMP | <= 1.5 V | 1.414 V (ff_hot) | 1.303-1.414 | met (schematic) |
-| nonlinearity | <= 1.5 °C | 1.125 °C (ff_hot) | 1.062-1.125 | met (schematic) |
-| trim error, 20 seeds, every corner | <= 3 °C | 2.08 °C (ss_cold, sample 15) | 0.08-2.08 over 60 runs | met |
-| trim error, stretch | <= 2 °C | 2.08 °C | 2 of 60 runs above 2 °C | stretch missed (a stretch row gates nothing) |
-| ZTC drift of VREF5 | <= 250 ppm/°C | 51.6 ppm/°C (tt) | 44.9-51.6 | met (schematic) |
-| ZTC drift, stretch | <= 120 ppm/°C | 51.6 ppm/°C | | stretch met |
-| supply, 3.0 to 3.6 V | <= 1 °C | 0.020 °C (ff_hot, 125 °C) | 0.013-0.020 over 9 runs | met |
+| slope | >= 6 mV/C | 6.900 mV/C (ff_hot) | 6.899 mV/C | met |
+| window, lowest VTEMP | >= 0.1 V | 0.129 V (ss_cold) | 0.129 V | met |
+| window, highest VTEMP | <= 1.5 V | 1.411 V (ff_hot) | 1.411 V | met |
+| nonlinearity | <= 1.5 C | 1.126 C (ff_hot) | 1.105 C | met |
+| trim error, 20 seeds, every corner | <= 3 C | 1.560 C (ff_hot, sample 18) | not run | met, stretch 2 C met |
+| ZTC drift of VREF5 | <= 250 ppm/C | 53.7 ppm/C (ff_hot) | 53.7 ppm/C | met, stretch 120 met |
+| supply, 3.0 to 3.6 V | <= 1 C | 0.017 C (tt, 125 C) | 0.017 C | met |
 | chain against the model | <= 1 LSB | no figure: the model is not built | | pending |
-| supply current, tt, converting | <= 120 µA | 40.4 µA (VDDA 40.2, VCCD 0.26; VREFADC 4.0 apart) | | met |
+| supply current, tt, converting | <= 120 uA | 42.0 uA | 43.3 uA | met |
 
-The chain converts: three conversions at 1 kS/s at each of -40, 25 and 125 °C give codes 32, 104
-and 218 at tt, each within 1 LSB of the ideal quantisation of the VTEMP it sampled at every corner
-(project row chain_ideal, worst 1 LSB at ff_hot, 25 °C). This is not the model agreement row,
-which stays pending until the real-number model exists. One chain run (three conversions, one
-temperature) takes about 60 s.
+The trim row was not run on the schematic: its 60 runs take most of an hour of CPU.
 
-| project row (the plan's budgets, the review) | bound | worst figure | verdict |
+The main function converts: the locked rows conversion_tt and conversion hold each code within
+1 LSB of the ideal quantisation of the VTEMP it sampled, at -40, 25 and 125 C at every corner
+(worst 1 LSB). Other rows of the same run:
+
+| project row | bound | worst figure | verdict |
 |---|---|---|---|
-| core loop phase margin, RSEL 0/4/7 | >= 45 deg (60 at tt) | 69.9 deg (ss_cold); 74.7 at tt | met |
-| op1 gain | >= 60 dB | 72.9 dB (ff_hot) | met |
-| op2 gain / phase margin / offset sigma | >= 70 dB / >= 60 deg / <= 1 mV | 91.5 dB / 63.2 deg / 0.50 mV | met |
-| op3 settling / phase margin | <= 61 us / >= 45 deg | 10.2 us / 66.5 deg | met |
-| start-up: ramps, both orders, dip, .ic stuck states at RSEL 0/4/7 | alive | alive in every run, every corner | met |
-| control run without the start-up | stays dead | dead at every corner | met |
-| thin-oxide M2 | <= 1.8 V | 0.92 V | met |
-| thin side of sar_limiter | <= 1.98 V | 1.98 V (limiter bench, ff_hot, VCCD 1.98 V) | met |
-| thin side above VCCD | <= 0.1 V | 0.80 V for about 1 us during a 1 us VCCD ramp (ss_cold) | pending |
-| VREFADC current while VCCD is off | <= 5 µA | 4.5 µA (ff_hot; the divider's own) | met |
-| start-up residual current | <= 100 nA | 55 nA (ff_hot) | met |
-| comparator offset sigma / resolution / noise | <= 0.5 mV / <= 7.6 us / <= 0.2 LSB | 0.30 mV / 204 ns / 0.007 LSB | met |
-| DAC settling / droop at 125 °C | <= 0.25 / <= 0.2 LSB | 0.002 / 0.030 LSB | met |
-| decoded ideal code after trim (issue 4, case 1) | <= 3 °C | 2.38 °C (ff_hot, sample 8) | met |
-| sar_ctrl testbench / co-simulation | 0 failures / 0 LSB | 0 of 152 cases / 0 LSB | met |
-
-The curves of that run: doc/vtemp.png (VTEMP at the three corners) and doc/vref.png (VREF5,
-VREF18, VSENSE), drawn by `make plots` (python/siatherm/plots.py).
+| core loop phase margin, RSEL 0/4/7 and pins loaded | >= 45 deg (60 at tt) | 63.7 deg (ss_cold); 70.7 at tt | met |
+| start-up: ramps, orders, dip, stuck states, ripple | alive, <= 1 mV | alive in every run; 0.0002 mV | met |
+| TRIM step drift, -40 to 125 C | <= 1 % | 0.29 % (ss_cold) | met |
+| RSEL switch Ron / leakage at 125 C | <= 0.1 % of R / of I | 0.052 % / 0.077 % | met |
+| lvlshift after a VCCD drop | Y <= 0.1 V | 0.9 uV | met |
+| converter edges in situ | <= 0.5 LSB | 0.362 LSB (ff_hot) | met |
+| converter codes, 20 seeds, every corner | <= 1 LSB | 1 LSB | met |
+| TOP at the start of trials / in reset | >= -0.2 V | 0.159 V / 0.796 V | met |
+| thin devices at the start of trials / in reset | <= 1.98 V | 2.002 V / 2.020 V (ff_hot) | pending |
+| thin side above VCCD while VCCD ramps | <= 0.1 V | 0.689 V (ss_cold) | pending |
+| trim, decoded ideal code after trim | <= 3 C | 1.70 C (ff_hot, sample 2) | met |
+| sar_ctrl testbench | 0 failures | 0 | met |
 
 ## Commands
 
@@ -115,13 +113,16 @@ One bench at one corner while designing, and the whole sign-off:
 
 `make rtl` builds sar_ctrl's Icarus image for the co-simulation; `make ztc` regenerates the ZTC
 sweep ("ZTC sweep of the Siatherm core") and `make nominal` the nominal transfer.
-CI runs `.ci/run`: it installs what it uses, runs `make test`, then `signoff run` and prints
-`signoff/pending`. On a fresh clone with 8 cores it took 16.8 minutes (2026-12-23), with the
-same figures as the run above.
+`make layout` draws ztc_core and op1 into build/layout/ and `make layout-png` redraws their
+pictures, doc/ztc_core.png and doc/op1.png. CI runs `.ci/run`: it installs what it uses, runs
+`make test`, draws the core, runs `signoff run` on signoff/ztc_core.toml, signoff/op1.toml and
+signoff/siatherm.toml, and prints `signoff/pending`. On a fresh clone it took 58 minutes on 8
+cores shared with other simulations (2026-12-23).
 
 ## Tools
 
 The project needs ngspice 45 (with XSPICE's d_cosim and Icarus's ivlng), Icarus Verilog, Yosys,
+Magic and Netgen,
 Python 3 with NumPy and pytest, the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off tool
 that judges the specification's rows (`signoff run signoff/siatherm.toml`). Its last line is the
 verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is
@@ -137,5 +138,7 @@ on the pending list, which is not a sign-off.
 | rtl/ | sar_ctrl in SystemVerilog and its testbench; mk/rtl.mk builds them |
 | python/siatherm | the ZTC sweep, the extraction of the rows' figures, the nominal transfer |
 | signoff/ | the sign-off configuration, the locked limits (a copy), the pending list |
-| doc/ | blocks and pins, the ZTC table, design notes, the review table |
+| layout/ | the Magic Tcl scripts of the drawn core and the picture script |
+| tests/ | pytest of the Python extraction, its committed cases, and the planted faults |
+| doc/ | blocks and pins, the ZTC table, design notes, the review table (design_review.rst) |
 | data/ | the nominal transfer (generated) |
