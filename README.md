@@ -58,8 +58,9 @@ its report is build/signoff/siatherm/report.json, not committed). Verdict: **SIG
 signed off, 55 of 62 items passed; every failing row stands in `signoff/pending`. The drawn
 blocks' own configurations, signoff/ztc_core.toml and signoff/op1.toml, gave SIGNOFF PASS in the
 same run. Every bench simulates the extracted ztc_core and op1 and the other cells' schematics;
-the schematic column is `signoff sim signoff/siatherm.toml tempco supply power --schematic` of the
-same commit.
+the schematic column is `signoff sim signoff/siatherm.toml tempco supply power --schematic`, run
+while a sar_dac change that was not landed stood in the working tree, so its current figure
+may include that change.
 
 | specification row | limit | extracted core, worst (corner) | schematic, worst | verdict |
 |---|---|---|---|---|
