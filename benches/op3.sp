@@ -71,6 +71,7 @@ let vcm_v = v(vcm)
 let iref_ua = -i(Vref) * 1e6
 set vcm0 = $&v(vcm)
 echo "vx_v = $&vx_v"
+set vxs = $&vx_v
 echo "vcm_v = $&vcm_v"
 echo "iref_ua = $&iref_ua"
 alter Ivcm dc=1u
@@ -116,20 +117,27 @@ echo "ugf1_khz = $&ugf1_khz"
 echo "gm1_db = $&gm1_db"
 echo "pm_deg = $&pm_deg"
 
-* swing and gain against -4: VSB set for 0.1 and 1.5 V, I_TRIM = 0
+* swing and gain against -4: VSB set from VX for 0.1 and 1.5 V, I_TRIM = 0
+* VSB follows the measured VX: fixed VSB values left VTEMP clipped at 0 V.
 alter Itr dc=0
-alter Vsb dc=0.85
+let vsb_lo = (5*$vxs - 0.1)/4
+let vsb_hi = (5*$vxs - 1.5)/4
+set vsblo = $&vsb_lo
+set vsbhi = $&vsb_hi
+alter Vsb dc=$vsblo
 op
 let vtemp_lo_v = v(vtemp)
 echo "vtemp_lo_v = $&vtemp_lo_v"
 set vlo = $&vtemp_lo_v
-alter Vsb dc=0.5
+alter Vsb dc=$vsbhi
 op
 let vtemp_hi_v = v(vtemp)
 echo "vtemp_hi_v = $&vtemp_hi_v"
 set vhi = $&vtemp_hi_v
-let gain_err_pct = (($vhi - $vlo)/(0.5 - 0.85)/(-4) - 1) * 100
+let gain_err_pct = (($vhi - $vlo)/($vsbhi - $vsblo)/(-4) - 1) * 100
+let gain_error_pct = abs(gain_err_pct)
 echo "gain_err_pct = $&gain_err_pct"
+echo "gain_error_pct = $&gain_error_pct"
 * Rf from I_TRIM 0 to 0.5 uA; the trim step is 13.3 nA x Rf
 alter Itr dc=0.5u
 op

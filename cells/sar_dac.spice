@@ -16,21 +16,33 @@
 * top plate's. Its charge injection, junction leakage, edge term at every cap corner and the
 * comparator's kick per volt then match those of TOP, and the kick stays common mode. (Eight
 * 23.3 um units moved 3.8 % against the array at the cap corners: 0.55 LSB with the kick.)
-* Reference: VREFADC reaches the bit switches through a thick PMOS (VREFI), gated by an inverter
-* powered from VREFADC whose input is VCCD. With VCCD off the PMOS is off, so the thin bit switches
+* Reference: VREFADC reaches the bit switches through a thick PMOS (VREFI), gated by a detector
+* powered from VREFADC that sees VCCD. Until VCCD is up the PMOS is off, so the thin bit switches
 * (wells on VCCD) cannot forward-bias and feed the 1.8 V rail from VREFADC. The top-plate and VCMS
 * switches are NMOS only: no well for VCM to forward-bias either.
 * Junction areas: a diffusion 0.29 um long on each side of a gate. Thin PMOS have L >= 0.35 um:
 * at L = 0.15 um an off thin PMOS leaks 0.15 uA at ff, 125 C.
 .subckt sar_dac VCCD VSSD VREFADC VIN VCM SAMPLE B7 B6 B5 B4 B3 B2 B1 B0 TOP VCMS
 
-* ---- reference gate: VREFADC kept off the core rail while VCCD is off ----
-* inverter on VREFADC, long devices: crowbar current only while VCCD ramps through 0.5-1.1 V;
-* with VCCD >= 1.62 V its PMOS sees Vgs >= +0.02 V and is off
-XRI_P rgate VCCD VREFADC VREFADC sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRI_N rgate VCCD VSSD VSSD sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- reference gate: VREFADC kept off the core rail until VCCD is up ----
+* A detector on VREFADC turns VREFI on only once VCCD passes 1.20-1.36 V. Turned on with VCCD at
+* 0.8 V, VREFI reached the bottom plates through thin switches whose gates sat at VCCD, and the
+* sampling PMOS passed them onto the thin side 0.6-0.8 V above VCCD.
+* det: a weak low-threshold PMOS from VREFADC against three stacked NMOS on VCCD; no static current
+* once VCCD is up, since the PMOS then sees Vgs >= -0.02 V
+XDP   det   VCCD VREFADC VREFADC sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDN1  det   VCCD dn1     VSSD    sky130_fd_pr__nfet_01v8     L=1 W=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN2  dn1   dn1  dn2     VSSD    sky130_fd_pr__nfet_01v8     L=1 W=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN3  dn2   dn2  VSSD    VSSD    sky130_fd_pr__nfet_01v8     L=1 W=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two inverters on VREFADC restore full levels: rgate high keeps XRG off
+XDI1P detb  det  VREFADC VREFADC sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDI1N detb  det  VSSD    VSSD    sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDI2P rgate detb VREFADC VREFADC sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDI2N rgate detb VSSD    VSSD    sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * thick PMOS, body at VREFADC: 1.9 kOhm at ss, -40 C (Vsg = 1.6 V); 8.8 pF settles in 17 ns
 XRG VREFI rgate VREFADC VREFADC sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* VREFI held at ground while XRG is off: its leakage must not float VREFI up
+XRD VREFI rgate VSSD VSSD sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- sampling phases (VCCD logic) ----
 * st: top-plate switches' gate, SAMPLE buffered

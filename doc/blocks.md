@@ -45,7 +45,7 @@ The converter's blocks are listed below; levels/siatherm.spice joins them in the
 | block | ports | levels | budget |
 |---|---|---|---|
 | sar_limiter | VDDA VCCD VSSA IN OUT | IN = VTEMP; OUT = VTL, the thin side, never above VCCD, cut off while VCCD is off | 1 uA |
-| sar_dac | VCCD VSSD VREFADC VIN VCM SAMPLE B7..B0 TOP VCMS | SAMPLE high: bottom plates on VIN, TOP and VCMS on VCM. SAMPLE low: bottom plate i on VREFADC when Bi is high, else on VSSD through a soft ground. VCMS holds on 256 of the array's own units | 2 uA |
+| sar_dac | VCCD VSSD VREFADC VIN VCM SAMPLE B7..B0 TOP VCMS | SAMPLE high: bottom plates on VIN, TOP and VCMS on VCM. SAMPLE low: bottom plate i on VREFADC when Bi is high, else on VSSD through a soft ground. VCMS holds on 256 of the array's own units. VREFADC reaches the bit switches only once VCCD passes 1.20-1.36 V | 2 uA |
 | sar_comp | VCCD VSSD INP INN CLK OUT | INP = VCMS, INN = TOP; on CLK rising OUT goes high when INP > INN and holds | 2 uA |
 | sar_ctrl (rtl/, SystemVerilog, under d_cosim in the chain) | CLK RST_N START CMP, SAMPLE CMP_CLK B[7:0] DOUT[7:0] EOC | B takes 0x80 one CLK before SAMPLE falls; eight trials; reset holds SAMPLE high so that the array tracks | 3 uA at 32.768 kHz |
 

@@ -216,3 +216,21 @@ ZTC sweep ("ZTC sweep of the Siatherm core", `make ztc`).
    pull-down on VREFI, and sampling gates held off until then. It was not landed: the converter
    edge bench could not finish on the loaded machine, so the cell stays as the full run judged it
    and both rows stay pending.
+
+## The model, the product trim, the flow and the faults
+
+47. **The thin side rose 0.6-0.8 V above VCCD while VCCD ramped** (item 44, row
+   thin_side_over_vccd). Fix, landed: sar_dac's reference gate is now a detector on VREFADC, a weak
+   low-threshold PMOS gated by VCCD against three stacked NMOS, and two inverters on VREFADC. VREFI
+   turns on only once VCCD passes 1.20-1.36 V (DC sweeps of the detector at tt 27 C, ss -40 C,
+   ff 125 C, ss 125 C and ff -40 C), when the thin PMOS switches whose gates sit at VCCD no longer
+   conduct from VREFI's 1.6 V; a long NMOS holds VREFI at ground until then. The detector draws no
+   current once VCCD is up. Startup sims: thin_over_vccd_v 0.062 / 0.022 / 0.069 V at tt / ss_cold
+   / ff_hot (bound 0.1 V), every other startup row still met. sar_dac sims: settling and droop
+   unchanged (0.0005 and 0.0036 LSB at ff_hot). converter_guard sim at ff_hot: 1.9985 / 2.0201 V,
+   so item 46 stays open.
+48. **op3's gain error read -6.6 %.** Cause: the op3 bench set VSB to fixed 0.85 and 0.5 V; with VX
+   at 0.6625 V the low point asked for VTEMP = -0.09 V and op3 clipped at 4.6 mV. Fix: the bench
+   sets VSB from the measured VX for VTEMP of 0.1 and 1.5 V; the gain error is 0.0008 % at tt (op3
+   sim). The project row op3_gain_error now holds it within 0.5 %, and the planted fault of one Rf
+   unit too many (G = 4.5) misses it by 12.5 % (op3 sim on the patched copy).
