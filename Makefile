@@ -15,16 +15,22 @@ export PYTHONPATH := $(CURDIR)/python
 # sar_ctrl: rtl, rtl-test, synth-check
 include mk/rtl.mk
 include mk/layout.mk
+# the model: model-test, model-params, model-transfer, model-linearity, model-parts
+include mk/model.mk
+# the product trim: product-trim, product-trim-full
+include mk/trim.mk
+# sar_ctrl's place and route: flow, flow-netlist, flow-test
+include mk/flow.mk
 
 # ---- main job ---------------------------------------------------------------
 
-# one conversion of the typical chain at 25 C
-run: rtl
+# three conversions of the typical chain at 25 C, against the model
+run: layout
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt --at temp=25
 
 # ---- tests ------------------------------------------------------------------
 
-test: pytest rtl-test nominal-check
+test: pytest rtl-test model-test nominal-check
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -39,10 +45,10 @@ nominal-check:
 # ---- benches and sign-off ---------------------------------------------------
 
 # make bench BENCH=tempco CORNER=tt [AT=temp=25]
-bench: $(if $(filter chain power sar_cosim,$(BENCH)),rtl)
+bench: $(if $(filter power sar_cosim,$(BENCH)),rtl) layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
 
 # doc/vtemp.png and doc/vref.png from the last sign-off run

@@ -1,15 +1,27 @@
 Siatherm power: supply current of both rails while converting at 1 kS/s (typical corner)
-* Specification row current: the mean of I(VDDA) + I(VCCD) over two whole conversion periods
-* (1 ms each, from START to START) from a transient, never an operating point. VREFADC's
+* Specification row current: the mean of I(VDDA) + I(VCCD) over one whole conversion period
+* (1 ms, from START to START) from a transient, never an operating point. VREFADC's
 * current is printed apart (iref_ua). RSEL 4, TRIM 32. alive: 1 when VREF5 and the core current sit
 * in their windows. CLK, RST_N, START, RSEL and TRIM come through logic pins, VREFADC through its
 * reference pin (benches/sources.spice).
-* Not in the figure: sar_ctrl runs under d_cosim and draws nothing from VCCD here; its estimate
-* from the Liberty (about 0.03 uA dynamic, under 0.01 uA leakage at 25 C) is in the datasheet.
+* sar_ctrl is its routed netlist at transistor level (levels/sar_ctrl_gates.spice, the kit's
+* sky130_fd_sc_hd cells with the extracted wire capacitance), in the co-simulation's place, so
+* its current from VCCD is in the figure.
 .include $ROOT/levels/afe.spice
 .include $ROOT/levels/siatherm.spice
-.include $ROOT/levels/sar_ctrl_cosim.spice
+.include $ROOT/levels/sar_ctrl_gates.spice
 .include $ROOT/benches/sources.spice
+
+* ---- the routed gates in the co-simulation's place ----
+.subckt sar_ctrl_cosim VCCD VSSD CLK RST_N START CMP SAMPLE CMP_CLK B7 B6 B5 B4 B3 B2 B1 B0
++ D7 D6 D5 D4 D3 D2 D1 D0 EOC
+XGATES VCCD VSSD CLK RST_N START CMP SAMPLE CMP_CLK B7 B6 B5 B4 B3 B2 B1 B0
++ D7 D6 D5 D4 D3 D2 D1 D0 EOC sar_ctrl_gates
+.ends sar_ctrl_cosim
+
+* The gates' latches flip at clock edges under the default relative tolerance (1e-3): the
+* solver lands on the other stable state. 1e-4 keeps them.
+.options reltol=1e-4
 
 .param tclk={1/32768}
 .csparam vccd_c={vccd}
@@ -50,20 +62,22 @@ XSIA vdda vccd 0 vrefadc clk rst_n start rsel0 rsel1 rsel2 trim0 trim1 trim2 tri
 VIBO ibout 0 1.0
 
 .control
-save i(vdda) i(vccd) i(vrefs) i(vibo) v(vref5) v(xsia.xconv.sample)
-shell test -r $ROOT/build/rtl/sar_ctrl.vvp || echo "power: ERROR: $ROOT/build/rtl/sar_ctrl.vvp is missing: run make rtl in the project root"
-tran 0.5u 2.16m
+save i(vdda) i(vccd) i(vrefs) i(vibo) v(vref5) v(xsia.xconv.sample) v(eoc)
+tran 0.5u 1.16m
 let vh = 0.5 * vccd_c
-if vecmax(v(xsia.xconv.sample)) lt vh
-  echo "power: ERROR: sar_ctrl never raised SAMPLE: is $ROOT/build/rtl/sar_ctrl.vvp built (make rtl)?"
+* the gates convert: SAMPLE falls and EOC rises
+meas tran sample_low min v(xsia.xconv.sample) from=150u to=1.15m
+meas tran eoc_high max v(eoc) from=150u to=1.15m
+if (sample_low gt vh) or (eoc_high lt vh)
+  echo "power: ERROR: sar_ctrl's gates did not convert (SAMPLE never fell or EOC never rose)"
   quit 1
 end
 * two whole periods: from the first START (150 us) to the third (2.15 ms)
-meas tran ia avg i(vdda) from=150u to=2.15m
-meas tran ic avg i(vccd) from=150u to=2.15m
-meas tran ir avg i(vrefs) from=150u to=2.15m
-meas tran v5end find v(vref5) at=2.15m
-meas tran iend find i(vibo) at=2.15m
+meas tran ia avg i(vdda) from=150u to=1.15m
+meas tran ic avg i(vccd) from=150u to=1.15m
+meas tran ir avg i(vrefs) from=150u to=1.15m
+meas tran v5end find v(vref5) at=1.15m
+meas tran iend find i(vibo) at=1.15m
 let idd = -(ia + ic)*1e6
 let ida = -ia*1e6
 let idc = -ic*1e6

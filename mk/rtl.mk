@@ -1,10 +1,7 @@
-# sar_ctrl: simulation, co-simulation image and synthesis check. Included by the top Makefile;
-# run from the project root. Outputs under build/rtl/ (not committed).
-#
-#   make rtl          build/rtl/sar_ctrl.vvp (sar_ctrl alone: d_cosim's Icarus image, one top
-#                     module) and build/rtl/tb_sar_ctrl.vvp (the testbench)
-#   make rtl-test     run the testbench; non-zero exit on any failure (the sar_ctrl bench)
-#   make synth-check  map sar_ctrl to sky130_fd_sc_hd with Yosys and print its cell count
+# ============================================================================
+# rtl.mk: sar_ctrl's images, testbench and synthesis check
+# ============================================================================
+# Included by the top Makefile; run from the project root. Outputs stay under build/rtl/.
 
 RTL_DIR      := rtl
 RTL_BUILD    := build/rtl
@@ -18,7 +15,7 @@ RTL_LIBERTY  ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd
 # the low-power (isolation, retention) and smallest-drive cells stay out of plain logic
 RTL_DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use *_0
 
-.PHONY: rtl rtl-test synth-check
+.PHONY: rtl rtl-test rtl-bench synth-check
 
 rtl: $(RTL_BUILD)/sar_ctrl.vvp $(RTL_BUILD)/tb_sar_ctrl.vvp
 
@@ -32,6 +29,10 @@ $(RTL_BUILD)/tb_sar_ctrl.vvp: $(RTL_SRC) $(RTL_TB)
 
 rtl-test: $(RTL_BUILD)/sar_ctrl.vvp $(RTL_BUILD)/tb_sar_ctrl.vvp
 	$(VVP) -n $(RTL_BUILD)/tb_sar_ctrl.vvp
+
+# the sar_ctrl bench: failures printed as a figure, exit 0 once every case has run
+rtl-bench: $(RTL_BUILD)/sar_ctrl.vvp $(RTL_BUILD)/tb_sar_ctrl.vvp
+	$(VVP) -n $(RTL_BUILD)/tb_sar_ctrl.vvp +figures_only
 
 synth-check: $(RTL_SRC)
 	@mkdir -p $(RTL_BUILD)

@@ -15,7 +15,8 @@
 //   busy     START edges during a conversion (sampling, trials, CMP_CLK high, the EOC CLK, a burst)
 //            are ignored: the conversion completes with the right code and none follows; an edge
 //            in the synchroniser's latency joins the first; an edge after EOC falls is accepted
-//   reset    RST_N during sampling, a trial, EOC and the synchroniser's latency, and START while
+//   reset    from time zero, RST_N low: every output known from the first CLK edge on; RST_N
+//            during sampling, a trial, EOC and the synchroniser's latency, and START while
 //            RST_N is low: SAMPLE rises and the other outputs clear at once (B at the next CLK
 //            rising), SAMPLE stays high and nothing resumes, the next START converts
 // Checked in every conversion by monitors: START to SAMPLE falling 4 to 5 CLK; SAMPLE two CLK
@@ -23,7 +24,11 @@
 // eight CMP_CLK, each rising at a CLK falling edge, half a CLK long, with B holding the expected
 // trial code; B changing only at CLK rising; SAMPLE falling to EOC rising eight CLK; EOC one CLK;
 // DOUT and B equal to the code at EOC; DOUT changing only with EOC; B holding the code until
-// SAMPLE.
+// SAMPLE. Every output is checked for X and Z just after every CLK edge, from the first edge on;
+// an unknown output fails the case under way.
+//
+// Runs on the RTL and on the flow's gate netlist with the kit's cell models (flops switch 1 ns
+// after the clock there: TOL and SETTLE are raised for that run).
 //
 // Prints "N passed, N failed" and the figures "cases = N" and "failures = N"; exits non-zero
 // on any failure.
@@ -50,12 +55,15 @@ module tb_sar_ctrl;
   always @(posedge CMP_CLK) CMP <= (vin_code >= B);
 
   // ---- bookkeeping ----
-  string  case_name = "init";
+  string  case_name = "between cases";
   integer n_pass = 0, n_fail = 0, case_err = 0;
+  integer stray_err = 0;         // errors while no case is open
+  bit     in_case = 1'b0;
 
   task automatic err(input string what);
-    case_err++;
-    $display("  ERROR at %0.3f ns [%s]: %s", $realtime, case_name, what);
+    if (in_case) case_err++;
+    else         stray_err++;
+    $display("  miss at %0.3f ns [%s]: %s", $realtime, case_name, what);
   endtask
 
   task automatic check(input bit ok, input string what);
@@ -65,6 +73,7 @@ module tb_sar_ctrl;
   task automatic begin_case(input string name);
     case_name = name;
     case_err  = 0;
+    in_case   = 1'b1;
   endtask
 
   task automatic end_case;
@@ -73,6 +82,8 @@ module tb_sar_ctrl;
       n_fail++;
       $display("FAIL %s (%0d errors)", case_name, case_err);
     end
+    in_case   = 1'b0;
+    case_name = "between cases";
   endtask
 
   function automatic real rabs(input real x);
@@ -164,6 +175,14 @@ module tb_sar_ctrl;
       #(SETTLE);
       check(EOC && rabs(t - t_eoc_rise) < TOL, "DOUT changed without EOC");
     end
+
+  // every output known just after every CLK edge
+  always @(CLK) begin : unknown_monitor
+    #(SETTLE);
+    if ((^{SAMPLE, CMP_CLK, B, DOUT, EOC}) === 1'bx)
+      err($sformatf("unknown output after CLK %0s: SAMPLE %b CMP_CLK %b B %b DOUT %b EOC %b",
+                    CLK ? "rising" : "falling", SAMPLE, CMP_CLK, B, DOUT, EOC));
+  end
 
   always @(negedge RST_N) begin
     holding = 1'b0;
@@ -279,9 +298,13 @@ module tb_sar_ctrl;
 
   initial begin
     seed = 20240611;
+    begin_case("reset: outputs known from the first CLK edge");
     #(3.3 * TCLK);
+    check_cleared(0);
     RST_N = 1'b1;
     repeat (3) @(posedge CLK);
+    #(SETTLE);
+    end_case;
 
     // codes: fixed codes, then fixed-seed random ones
     for (i = 0; i < 12; i++) begin
@@ -460,10 +483,17 @@ module tb_sar_ctrl;
     convert_at(8'hF7, 0.77 * TCLK, TSTART);
     end_case;
 
+    // errors between cases fail a case of their own
+    if (stray_err != 0) begin
+      n_fail++;
+      $display("FAIL between cases (%0d errors)", stray_err);
+    end
     $display("%0d passed, %0d failed", n_pass, n_fail);
     $display("cases = %0d", n_pass + n_fail);
     $display("failures = %0d", n_fail);
-    if (n_fail != 0) $fatal(1, "tb_sar_ctrl: %0d cases failed", n_fail);
+    // +figures_only: the sign-off bench reads failures as a figure, so a failed case must not
+    // end the run as a crash would
+    if (n_fail != 0 && !$test$plusargs("figures_only")) $fatal(1, "tb_sar_ctrl: %0d cases failed", n_fail);
     $finish;
   end
 

@@ -11,9 +11,11 @@ VTEMP (about 7 mV/°C, 0.1-1.5 V), which an 8-bit SAR converter (transmission-ga
 MIM array, StrongARM comparator, SystemVerilog control) digitises against a 1.6 V reference.
 
 The chain is built in transistors; ztc_core and op1 are drawn in Magic Tcl, DRC clean and LVS
-matched, and every bench simulates their capacitance-only extraction. The real-number model, the
-product's Python trim, sar_ctrl's place-and-route flow and the datasheet are not built yet: they
-stand in `signoff/pending` with every row still unmet.
+matched, and every bench simulates their capacitance-only extraction. sar_ctrl goes through the
+stock OpenROAD flow, and its routed netlist runs at transistor level in the power bench. A
+real-number SystemVerilog model, whose parameters the chain bench measures at each corner, is
+held to the transistor chain's codes, and the product's one-point trim in Python reads a part's
+codes at 25 °C and sets TRIM. The datasheet is "Siatherm datasheet".
 
 ## Block diagram
 
@@ -97,13 +99,14 @@ The main function converts: the locked rows conversion_tt and conversion hold ea
 
 ## Commands
 
-The main job, one conversion run of the typical chain at 25 °C (three conversions at 1 kS/s; it
-prints the sampled VTEMP and the codes):
+The main job, three conversions of the typical chain at 25 °C at 1 kS/s against the model's codes
+(it prints the codes, the model's codes and code_err_lsb):
 
     make run
 
-The tests (pytest of the Python extraction, sar_ctrl's Icarus testbench, and the check that the
-committed nominal transfer still matches the circuit):
+The tests: pytest of the Python extraction and the product trim, sar_ctrl's Icarus testbench, the
+model's self-checking testbench around sar_ctrl, and the check that the committed nominal transfer
+still matches the circuit:
 
     make test
 
@@ -112,34 +115,43 @@ One bench at one corner while designing, and the whole sign-off:
     make bench BENCH=tempco CORNER=ss_cold
     make signoff
 
-`make rtl` builds sar_ctrl's Icarus image for the co-simulation; `make ztc` regenerates the ZTC
-sweep ("ZTC sweep of the Siatherm core") and `make nominal` the nominal transfer.
-`make layout` draws ztc_core and op1 into build/layout/ and `make layout-png` redraws their
-pictures, doc/ztc_core.png and doc/op1.png. CI runs `.ci/run`: it installs what it uses, runs
-`make test`, draws the core, runs `signoff run` on signoff/ztc_core.toml, signoff/op1.toml and
-signoff/siatherm.toml, and prints `signoff/pending`. On a fresh clone it took 58 minutes on 8
-cores shared with other simulations (2026-12-23).
+The other targets are listed below.
+
+| target | what it does |
+|---|---|
+| `make layout`, `make layout-png` | draws ztc_core and op1 into build/layout/, and their pictures doc/ztc_core.png and doc/op1.png |
+| `make flow`, `make flow-netlist`, `make flow-test` | sar_ctrl through ORFS into build/flow/work; regenerates levels/sar_ctrl_gates.spice from it; the testbench on the routed netlist |
+| `make model-params` | model/params-tt.txt from the chain bench's block simulations at tt |
+| `make model-transfer`, `make model-linearity`, `make model-parts` | the model's records: doc/model-transfer.md, doc/model-linearity.md, doc/model-parts.md |
+| `make product-trim`, `make product-trim-full` | the product trim at one corner, and its full run of 20 seeds at every corner into doc/product-trim.md |
+| `make plots` | doc/vtemp.png, doc/vref.png and doc/error.png from the last sign-off run |
+| `make ztc`, `make nominal` | the ZTC sweep ("ZTC sweep of the Siatherm core") and the nominal transfer |
+
+CI runs `.ci/run`: it installs what it uses, runs `make test`, draws the core, runs `signoff run`
+on signoff/ztc_core.toml, signoff/op1.toml and signoff/siatherm.toml, and prints `signoff/pending`.
 
 ## Tools
 
 The project needs ngspice 45 (with XSPICE's d_cosim and Icarus's ivlng), Icarus Verilog, Yosys,
-Magic and Netgen,
-Python 3 with NumPy and pytest, the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off tool
-that judges the specification's rows (`signoff run signoff/siatherm.toml`). Its last line is the
-verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is
-on the pending list, which is not a sign-off.
+Magic, Netgen, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (platform sky130hd), Python 3
+with NumPy and pytest (matplotlib for `make plots`), the sky130A kit under `PDK_ROOT`, and
+`signoff`, the sign-off tool that judges the specification's rows (`signoff run
+signoff/siatherm.toml`). Its last line is the verdict, and only **SIGNOFF PASS** is signed off;
+SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
 | cells/ | one leaf block a file, hand-written SPICE with the reasons for its sizes |
-| levels/ | the levels above the cells: afe, siatherm, and sar_ctrl's co-simulation wrapper |
-| benches/ | ngspice decks and the trim command bench, one a row or a budget |
+| levels/ | the levels above the cells: afe, siatherm, sar_ctrl's co-simulation wrapper and its routed gates (generated) |
+| benches/ | ngspice decks and command benches (trim, chain, product trim, converter), one a row or a budget |
 | rtl/ | sar_ctrl in SystemVerilog and its testbench; mk/rtl.mk builds them |
-| python/siatherm | the ZTC sweep, the extraction of the rows' figures, the nominal transfer |
+| model/ | the real-number model, its runner and self-checking testbench, the tt parameters (generated) |
+| flow/ | sar_ctrl's ORFS configuration, constraints, run script, flow bench and SPICE netlister |
+| python/siatherm | the ZTC sweep, the extraction of the rows' figures, the nominal transfer, the product trim, the model's parameters |
 | signoff/ | the sign-off configuration, the locked limits (a copy), the pending list |
 | layout/ | the Magic Tcl scripts of the drawn core and the picture script |
 | tests/ | pytest of the Python extraction, its committed cases, and the planted faults |
-| doc/ | blocks and pins, the ZTC table, design notes, the review table (design_review.rst) |
+| doc/ | the datasheet, blocks and pins, the ZTC table, the model's and trim's records, design notes, the review table (design_review.rst) |
 | data/ | the nominal transfer (generated) |

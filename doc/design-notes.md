@@ -234,3 +234,41 @@ ZTC sweep ("ZTC sweep of the Siatherm core", `make ztc`).
    sets VSB from the measured VX for VTEMP of 0.1 and 1.5 V; the gain error is 0.0008 % at tt (op3
    sim). The project row op3_gain_error now holds it within 0.5 %, and the planted fault of one Rf
    unit too many (G = 4.5) misses it by 12.5 % (op3 sim on the patched copy).
+49. **The model's first conversion saw VTEMP at 0 V and then NaN** (model testbench under Icarus
+   13). Causes: `$isunknown` on a concatenation returned 1 with every bit known, and a continuous
+   assignment that called a function reading module variables was not evaluated again once the
+   parameters had loaded. Fix: a reduction XOR compared with 1'bx, and an always block on the
+   inputs with a loaded flag. sar_ctrl's testbench met the same `$isunknown` fault and takes the
+   same fix.
+50. **The front end's operating points cost 2.2 s each** (chain bench). Each needs about 700 gmin
+   steps; direct Newton fails even at itl1 = 1000, and with gminsteps = 0 it lands on a false
+   VTEMP of 0.591 V instead of 0.650 V. Fix: the chain bench takes VTEMP's parameters from a
+   seven-point temperature sweep and two TRIM points, 35 s instead of 251 s; KLU cut the chain's
+   transient from 128 to 104 s.
+51. **The model gave 225 where the chain gave 226** (chain sim, ff_hot, 125 C). Cause: sar_comp's
+   offset with ideal sources is 0.02-0.06 mV, but in the converter it is -0.35 to -1.8 mV with
+   corner and temperature: the switch-on kick is not common mode and the large first trials leave
+   history. Fix: the chain bench measures the offset in the converter at 0.8 and 1.4 V and the
+   model takes its slope with the held input; the codes then agree. TOP - VCMS still moves 0.4 mV
+   between 10 and 30 us after SAMPLE falls at ff_hot, so the bench reads it at 30 us.
+52. **Open: at tt, 125 C the model's code is 1 LSB off the chain's** (chain sim: 217 against 216,
+   within the 1 LSB bound). Cause: each bit's level is measured with that bit alone, not after its
+   real earlier trials, so some weights are off by up to 0.2 LSB; the model's edge sits 0.05 LSB
+   above the sampled VTEMP.
+53. **The routed gates flipped their stored bits at clock edges** (power sim with
+   levels/sar_ctrl_gates.spice). Cause: at ngspice's default reltol of 1e-3 the START capture flop
+   and busy changed state with no input change, so no conversion finished. Fix: reltol = 1e-4 in
+   the power bench; a 10 ns step limit and the gear method did not help. The bench's old liveness
+   check only saw SAMPLE high, which it is from reset on; it now needs SAMPLE to fall and EOC to
+   rise, and this caught the fault.
+54. **The planted logic fault read as a crash, not a catch.** Cause: sar_ctrl's testbench ended on
+   $fatal after a failed case and printed its misses as ERROR lines, so signoff took the bench
+   for one that could not run. Fix: the sign-off bench runs it with +figures_only (`make
+   rtl-bench`), which ends with $finish once every case has run, and a miss is printed as a miss;
+   `make rtl-test` keeps the non-zero exit. The fault then misses sar_ctrl_testbench with 152
+   failed cases (sim on a patched copy).
+55. **A trimmed part reads +0.43 C at 25 C in its code** (product_trim sims, every run). Cause: the
+   target is the lower edge of code 104 at 0.650 V, 0.02 C under the nominal VTEMP(25 C), so a
+   trimmed part sits at the bottom of code 104 and its centre decodes warm. Quantisation, not a
+   trim fault. The VTEMP residual at 25 C lies in -0.02 to +0.49 C, the best a rule with 0.5 C
+   steps gives.
