@@ -1,9 +1,11 @@
 # ============================================================================
 # product_trim.py: the product's one-point trim on the whole macro
 # ============================================================================
-# Each transient is an ngspice process of its own, since the Icarus image under d_cosim runs once a
-# process. Every process includes the same $SIGNOFF_HEADER, so one mismatch draw holds for the run;
-# the bench checks that it did.
+# One ngspice process a temperature, driven through its pipe: the tester steps the TRIM pins'
+# sources between conversions and reads the codes of the conversions that follow. The Icarus image
+# under d_cosim runs once a process, so a process never starts a second transient. The three
+# processes load one deck and take their temperature from the pipe: the same netlist with the same
+# $SIGNOFF_HEADER, so one mismatch draw holds for the run.
 import datetime
 import glob
 import os
@@ -22,11 +24,17 @@ VREF          = 1.6                   # V
 LSB           = VREF / 256
 TCLK          = 1.0 / 32768           # s
 PERIOD        = 14 * TCLK             # START to START
-T_START       = 5e-6 + 1.4 * TCLK     # first START, between CLK edges
-CONVERSIONS   = 3                     # a TRIM step's conversions
+T_CLK0        = 5e-6                  # first CLK rising edge
+T_START       = T_CLK0 + 1.4 * TCLK   # first START, between CLK edges
+EOC_FALL      = 13.6 * TCLK           # START to EOC falling, CLK edge 11 of a conversion
+PAUSE         = 13.8 * TCLK           # START to the pause after it, 0.2 CLK before the next START
+TRIM_DELAY    = 1e-6                  # pause to the TRIM pins' step
+EDGE          = 5e-9                  # the pins' source edges
+CONVERSIONS   = 2                     # a TRIM step's conversions
 TEMPS         = (-40, 25, 125)        # C
-DRAW_TOL_UV   = 1.0                   # same draw: equal VTEMP and VREF5 between processes
+SETTLE_TOL_UV = 10.0                  # VTEMP between the two conversions after a TRIM step
 RTL_IMAGE     = os.path.join(ROOT, "build", "rtl", "sar_ctrl.vvp")
+FAILED        = re.compile(r"^\s*(error|fatal)|failed|aborted|timestep too small", re.I | re.M)
 
 
 class BenchError(RuntimeError):
@@ -41,35 +49,24 @@ def cosim_text():
         return f.read().replace("$ROOT", ROOT)
 
 
-def trim_sources(trim):
-    """TRIM[5:0] and RSEL 4 as a tester drives them: static levels through the pin's source."""
+def level(trim, bit):
+    return "{vccd}" if (trim >> bit) & 1 else "0"
+
+
+def pin_sources():
+    """TRIM[5:0] from PWL sources the pipe rewrites, starting at TRIM 32; RSEL 4 held."""
     lines = []
     for i in range(6):
-        level = "{vccd}" if (trim >> i) & 1 else "0"
-        lines.append(f"VT{i}  trim{i}s  0  {level}")
+        lines.append(f"VT{i}  trim{i}s  0  PWL(0 {level(tr.TRIM_MID, i)})")
         lines.append(f"XT{i}  trim{i}s  trim{i}  logic_pin")
-    for i, level in enumerate(("0", "0", "{vccd}")):
-        lines.append(f"VRS{i} rsel{i}s  0  {level}")
+    for i, value in enumerate(("0", "0", "{vccd}")):
+        lines.append(f"VRS{i} rsel{i}s  0  {value}")
         lines.append(f"XRS{i} rsel{i}s  rsel{i}  logic_pin")
     return "\n".join(lines)
 
 
-def conversion_measures(n):
-    lines = []
-    for k in range(1, n + 1):
-        lines += [f"meas tran dout{k} find code when v(eoc)=$&vh fall={k}",
-                  f"meas tran ts{k} when v(xsia.xconv.sample)=$&vh fall={k}",
-                  f"meas tran vs{k} find v(vtemp) at=ts{k}",
-                  f"let result_code{k} = dout{k}",
-                  f"let result_vtemp{k} = vs{k}",
-                  f"print result_code{k}",
-                  f"print result_vtemp{k}"]
-    return "\n".join(lines)
-
-
-def deck_text(header, netlist, trim, temp, n):
-    t_stop = T_START + n * PERIOD
-    return f"""* Siatherm product trim: {n} conversions at TRIM {trim}, {temp} C
+def deck_text(header, netlist):
+    return f"""* Siatherm product trim: the whole macro under the tester's pipe
 .include {header}
 .include {netlist}
 .include {os.path.join(ROOT, 'benches', 'sources.spice')}
@@ -85,14 +82,14 @@ VREFS vrefs  0  {VREF}
 XREF  vrefs  vrefadc  reference_pin
 
 * ---- static pins ----
-{trim_sources(trim)}
+{pin_sources()}
 
 * ---- CLK 32.768 kHz, RST_N released at 20 us, a START every 14 CLK ----
-VCLKS   clks    0  PULSE(0 {{vccd}} 5u 5n 5n {{0.5*tclk-5n}} {{tclk}})
+VCLKS   clks    0  PULSE(0 {{vccd}} {T_CLK0:.9g} 5n 5n {{0.5*tclk-5n}} {{tclk}})
 XCLK    clks    clk  logic_pin
 VRSTS   rsts    0  PWL(0 0 20u 0 20.005u {{vccd}})
 XRST    rsts    rst_n  logic_pin
-VSTARTS starts  0  PULSE(0 {{vccd}} {T_START:.9g} 5n 5n 1u {PERIOD:.9g} {n})
+VSTARTS starts  0  PULSE(0 {{vccd}} {T_START:.9g} 5n 5n 1u {PERIOD:.9g})
 XSTART  starts  start  logic_pin
 
 * ---- the macro ----
@@ -101,66 +98,146 @@ XSIA vdda vccd 0 vrefadc clk rst_n start rsel0 rsel1 rsel2 trim0 trim1 trim2 tri
 VIBO ibout 0 1.0
 * the comparator's latch starts in a defined state
 .ic v(xsia.xconv.xcmp.q)=0 v(xsia.xconv.xcmp.qb)={{vccd}}
-
-.control
-set numdgt=10
-option temp={temp}
-save v(vccd) v(vtemp) v(vref5) i(vibo) v(xsia.xconv.sample) v(eoc) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 0.2u {t_stop:.9g}
-let vh = 0.5 * v(vccd)[0]
-if vecmax(v(xsia.xconv.sample)) lt vh
-  echo "product_trim: ERROR: sar_ctrl never raised SAMPLE"
-  quit 1
-end
-let code = 128*(v(d7) gt vh) + 64*(v(d6) gt vh) + 32*(v(d5) gt vh) + 16*(v(d4) gt vh)
-let code = code + 8*(v(d3) gt vh) + 4*(v(d2) gt vh) + 2*(v(d1) gt vh) + (v(d0) gt vh)
-{conversion_measures(n)}
-meas tran v5 find v(vref5) at=ts1
-meas tran ibo find i(vibo) at=ts1
-let result_vref5 = v5
-let result_icore = 4e6*ibo
-print result_vref5
-print result_icore
-.endc
 .end
 """
 
 
-# ---- one transient ---------------------------------------------------------
+# ---- one process -----------------------------------------------------------
+
+class Session:
+    """One ngspice process at one temperature: conversions in runs of a TRIM each."""
+
+    SAVES = ("save v(vccd) v(vtemp) v(vref5) i(vibo) v(xsia.xconv.sample) v(eoc) "
+             "v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)")
+
+    def __init__(self, deck, rundir, temp):
+        self.temp, self.name = temp, f"{'m' if temp < 0 else ''}{abs(temp)}c"
+        self.log = open(os.path.join(rundir, f"product_trim_{self.name}.log"), "w")
+        self.proc = subprocess.Popen(["ngspice", "-p", deck], cwd=rundir, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                     bufsize=1)
+        self.marks, self.trim, self.done, self.vh = 0, tr.TRIM_MID, 0, None
+        self.command("set numdgt=10")
+        self.command(f"option temp={temp}")
+        self.command(self.SAVES)
+
+    def command(self, text, may_fail=False):
+        self.marks += 1
+        mark = f"product_trim_mark_{self.marks}"
+        try:
+            self.proc.stdin.write(f"{text}\necho {mark}\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError as e:
+            raise BenchError(f"ngspice at {self.temp} C ended before `{text}`; see {self.log.name}") from e
+        out = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                raise BenchError(f"ngspice at {self.temp} C ended during `{text}`; see {self.log.name}")
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            out.append(line)
+        self.log.flush()
+        text_out = "".join(out)
+        if not may_fail and FAILED.search(text_out):
+            raise BenchError(f"ngspice at {self.temp} C failed at `{text}`; see {self.log.name}")
+        return text_out
+
+    def measure(self, name, how):
+        out = self.command(f"meas tran {name} {how}", may_fail=True)
+        m = re.search(rf"^{name}\s*=\s*(\S+)", out, re.M)
+        if not m or FAILED.search(out):
+            raise BenchError(f"ngspice at {self.temp} C: the measure {name} ({how}) failed; "
+                             f"see {self.log.name}")
+        return float(m.group(1))
+
+    def step_trim(self, trim):
+        """The TRIM pins' sources step between conversions, TRIM_DELAY after the pause."""
+        at = T_START + (self.done - 1) * PERIOD + PAUSE + TRIM_DELAY
+        for i in range(6):
+            old, new = ((self.trim >> i) & 1) * self.vccd, ((trim >> i) & 1) * self.vccd
+            self.command(f"alter @vt{i}[pwl] = [ 0 {old:.6g} {at:.9g} {old:.6g} "
+                         f"{at + EDGE:.9g} {new:.6g} ]")
+        self.trim = trim
+
+    def convert(self, trim, n=CONVERSIONS):
+        """n conversions at trim: (codes, sampled VTEMPs, VREF5s, core currents)."""
+        if self.done and trim != self.trim:
+            self.step_trim(trim)
+        first, self.done = self.done + 1, self.done + n
+        pause = T_START + (self.done - 1) * PERIOD + PAUSE
+        self.command("delete all")
+        self.command(f"stop when time > {pause:.9g}")
+        out = self.command("resume" if first > 1 else "tran 0.5u 1")
+        if "condition met" not in out:
+            raise BenchError(f"ngspice at {self.temp} C did not reach {pause * 1e3:.4f} ms; "
+                             f"see {self.log.name}")
+        if first == 1:
+            m = re.search(r"Doing analysis at TEMP = (\S+)", out)
+            if not m or abs(float(m.group(1)) - self.temp) > 1e-6:
+                raise BenchError(f"ngspice ran at {m.group(1) if m else 'no'} C, not {self.temp} C")
+            self.vccd = self.measure("vccd_run", "find v(vccd) at=1u")
+            self.vh = 0.5 * self.vccd
+        if first == 1 and self.measure("sample_max", "max v(xsia.xconv.sample)") < self.vh:
+            raise BenchError(f"sar_ctrl never raised SAMPLE at {self.temp} C")
+
+        codes, vtemps, vref5s, icores = [], [], [], []
+        for k in range(first, self.done + 1):
+            te = self.measure(f"te{k}", f"when v(eoc)={self.vh:.6g} fall={k}")
+            expected = T_START + (k - 1) * PERIOD + EOC_FALL
+            if abs(te - expected) > 0.5 * TCLK:
+                raise BenchError(f"conversion {k} at {self.temp} C ended at {te * 1e3:.4f} ms, "
+                                 f"not {expected * 1e3:.4f} ms: a START was missed")
+            ts = self.measure(f"ts{k}", f"when v(xsia.xconv.sample)={self.vh:.6g} fall={k}")
+            bits = [self.measure(f"d{b}_{k}", f"find v(d{b}) at={te:.9g}") for b in range(8)]
+            codes.append(sum(1 << b for b, v in enumerate(bits) if v > self.vh))
+            vtemps.append(self.measure(f"vs{k}", f"find v(vtemp) at={ts:.9g}"))
+            vref5s.append(self.measure(f"v5_{k}", f"find v(vref5) at={ts:.9g}"))
+            icores.append(4e6 * self.measure(f"ibo{k}", f"find i(vibo) at={ts:.9g}"))
+        return codes, vtemps, vref5s, icores
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.proc.wait()
+        self.log.close()
+
 
 class Part:
-    """The simulated part in one run folder: every conversion it made, by process."""
+    """The simulated part in one run folder: every run of conversions it made."""
 
     def __init__(self, header, netlist, rundir):
-        self.header, self.netlist, self.rundir = header, netlist, rundir
-        self.runs = []          # (trim, temp, codes, sampled VTEMPs, VREF5, core current)
+        self.rundir = rundir
+        self.deck = os.path.join(rundir, "product_trim.sp")
+        with open(self.deck, "w") as f:
+            f.write(deck_text(header, netlist))
+        self.sessions = {}
+        self.runs = []          # (trim, temp, codes, sampled VTEMPs, VREF5s, core currents, stepped)
 
-    def convert(self, trim, temp, n=CONVERSIONS):
-        name = f"trim{trim}_{'m' if temp < 0 else ''}{abs(temp)}c_{len(self.runs)}"
-        path = os.path.join(self.rundir, f"{name}.sp")
-        with open(path, "w") as f:
-            f.write(deck_text(self.header, self.netlist, trim, temp, n))
-        p = subprocess.run(["ngspice", "-b", path], cwd=self.rundir, capture_output=True, text=True)
-        out = p.stdout + p.stderr
-        with open(os.path.join(self.rundir, f"{name}.log"), "w") as f:
-            f.write(out)
-        if p.returncode != 0 or re.search(r"^Error|fatal|ERROR|failed", out, re.M):
-            raise BenchError(f"the simulation {name} failed (exit {p.returncode}); see {name}.log")
-        found = {m.group(1): float(m.group(2))
-                 for m in re.finditer(r"^result_(\w+) = (\S+)\s*$", out, re.M)}
-        need = [f"{q}{k}" for k in range(1, n + 1) for q in ("code", "vtemp")] + ["vref5", "icore"]
-        missing = [q for q in need if q not in found]
-        if missing:
-            raise BenchError(f"the simulation {name} printed no {', '.join(missing)}; see {name}.log")
-        codes = [int(round(found[f"code{k}"])) for k in range(1, n + 1)]
-        vtemps = [found[f"vtemp{k}"] for k in range(1, n + 1)]
-        run = (trim, temp, codes, vtemps, found["vref5"], found["icore"])
+    def session(self, temp):
+        if temp not in self.sessions:
+            self.sessions[temp] = Session(self.deck, self.rundir, temp)
+        return self.sessions[temp]
+
+    def convert(self, trim, temp):
+        s = self.session(temp)
+        stepped = bool(s.done) and trim != s.trim
+        run = (trim, temp, *s.convert(trim), stepped)
         self.runs.append(run)
         return run
 
     def codes_at_25(self, trim):
         """The tester's read: codes of a few conversions at 25 C."""
         return self.convert(trim, 25)[2]
+
+    def close(self):
+        for s in self.sessions.values():
+            s.close()
 
 
 def median(values):
@@ -172,26 +249,26 @@ def median(values):
 
 def figures(part, target, t_nom, v_nom):
     result = tr.search(part.codes_at_25, target)
-    searched = list(part.runs)
+    searched = {r[0]: r for r in part.runs}
+    after = {25: searched.get(result.trim) or part.convert(result.trim, 25)}
+    part.sessions[25].close()
+
+    # before trim at TRIM 32, then after it at the TRIM chosen, in one transient a temperature
+    before = {25: searched[tr.TRIM_MID]}
+    for t in (-40, 125):
+        before[t] = part.convert(tr.TRIM_MID, t)
+        after[t] = part.convert(result.trim, t)
+        part.sessions[t].close()
 
     read = lambda v: ex.temp_from_v(t_nom, v_nom, v)
     # the code's error decodes its centre through the nominal transfer
     code_err = lambda codes, t: read((median(codes) + 0.5) * LSB) - t
     vtemp_err = lambda vtemps, t: read(median(vtemps)) - t
 
-    # before trim: TRIM 32 at each temperature; 25 C once more in a process of its own
-    before = {t: part.convert(tr.TRIM_MID, t) for t in TEMPS}
-    first32 = next(r for r in searched if r[0] == tr.TRIM_MID)
-
-    # after trim: -40 and 125 C, and 25 C unless the search read that TRIM
-    after = {t: part.convert(result.trim, t) for t in (-40, 125)}
-    after[25] = next((r for r in searched if r[0] == result.trim), None) or part.convert(result.trim, 25)
-
-    at25 = [r for r in part.runs if r[1] == 25]
-    vref5 = [r[4] for r in at25]
-    draw_vtemp_uv = max(abs(a - b) for a, b in zip(first32[3], before[25][3])) * 1e6
-    draw_vref5_uv = (max(vref5) - min(vref5)) * 1e6
-    alive = all(1.2 <= r[4] <= 1.6 and 3.0 <= r[5] <= 8.0 for r in part.runs)
+    stepped = [r for r in part.runs if r[6]]
+    settle_uv = max(abs(r[3][0] - r[3][1]) for r in stepped) * 1e6 if stepped else 0.0
+    alive = all(1.2 <= v <= 1.6 for r in part.runs for v in r[4]) and \
+        all(3.0 <= i <= 8.0 for r in part.runs for i in r[5])
 
     err_after = {t: code_err(after[t][2], t) for t in TEMPS}
     err_after_v = {t: vtemp_err(after[t][3], t) for t in TEMPS}
@@ -220,11 +297,10 @@ def figures(part, target, t_nom, v_nom):
         "edge_trim":            result.first,
         "expected_err_25_c":    result.expected_error_c,
         "search_steps":         len(result.order),
-        "vtemp32_first_v":      median(first32[3]),
-        "vtemp32_repeat_v":     median(before[25][3]),
-        "draw_vtemp_uv":        draw_vtemp_uv,
-        "draw_vref5_uv":        draw_vref5_uv,
-        "processes":            len(part.runs),
+        "vtemp32_25_v":         median(before[25][3]),
+        "settle_uv":            settle_uv,
+        "conversions":          sum(len(r[2]) for r in part.runs),
+        "processes":            len(part.sessions),
         "alive":                int(alive),
     }, result
 
@@ -241,27 +317,29 @@ def main():
         print(f"product_trim: {RTL_IMAGE} is missing: run make rtl in the project root", file=sys.stderr)
         return 1
     began = time.monotonic()
+    part = Part(header, netlist, rundir)
     try:
         t_nom, v_nom, _ = nominal.read(tr.NOMINAL_FILE)
         target = tr.nominal_target()
-        part = Part(header, netlist, rundir)
         figs, result = figures(part, target, t_nom, v_nom)
     except (BenchError, tr.TrimError, ex.ResultsError) as e:
         print(f"product_trim: {e}", file=sys.stderr)
         return 1
+    finally:
+        part.close()
 
     for trim in result.order:
         print(f"product_trim: TRIM {trim:2d} read codes {result.codes[trim]}")
     for r in part.runs:
         print(f"product_trim: TRIM {r[0]:2d} at {r[1]:4d} C codes {r[2]} VTEMP "
-              + " ".join(f"{v:.6f}" for v in r[3]))
+              + " ".join(f"{v:.7f}" for v in r[3]) + (" after a TRIM step" if r[6] else ""))
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
-    print(f"product_trim: {len(part.runs)} processes in {(time.monotonic() - began) / 60:.1f} minutes")
-    # Stop after printing: a draw that moved between processes voids the run.
-    if figs["draw_vtemp_uv"] > DRAW_TOL_UV or figs["draw_vref5_uv"] > DRAW_TOL_UV:
-        print(f"product_trim: the mismatch draw moved between processes (VTEMP by "
-              f"{figs['draw_vtemp_uv']:.3g} uV, VREF5 by {figs['draw_vref5_uv']:.3g} uV)", file=sys.stderr)
+    print(f"product_trim: {len(part.sessions)} processes in {(time.monotonic() - began) / 60:.1f} minutes")
+    # Stop after printing: a conversion read before VTEMP settled voids the run.
+    if figs["settle_uv"] > SETTLE_TOL_UV:
+        print(f"product_trim: VTEMP moved {figs['settle_uv']:.3g} uV between the two conversions after "
+              f"a TRIM step: the step had not settled", file=sys.stderr)
         return 1
     return 0
 
@@ -312,12 +390,14 @@ def write_record(folder, out, command):
         "## 1. Method",
         "",
         "Each run is one corner and one mismatch sample of the whole macro at transistor level, sar_ctrl",
-        "under co-simulation. The tester's trim reads three conversions at 25 C for each TRIM it tries, at",
-        "32.768 kHz with a START every 14 CLK, and bisects TRIM on their median code towards the nominal",
-        "part's 25 C code edge. The part then converts at -40, 25 and 125 C at the TRIM chosen, and at",
-        "TRIM 32 for the error before trim. A code's error is the temperature of its centre through the",
-        "nominal transfer less the die's; a VTEMP error reads the sampled VTEMP the same way. The limit is",
-        "3 C after trim, with 2 C as the stretch.",
+        "under co-simulation, in one ngspice process a temperature. The tester's trim reads two",
+        "conversions at 25 C for each TRIM it tries, at 32.768 kHz with a START every 14 CLK, stepping the",
+        "TRIM pins between conversions. It reads TRIM 32 first, then the TRIM that the last code predicts",
+        "through the nominal TRIM step, inside the bracket the codes leave, until two adjacent TRIM codes",
+        "enclose the nominal part's 25 C code edge. At -40 and 125 C the part converts twice at TRIM 32 for",
+        "the error before trim, then twice at the TRIM chosen. A code's error is the temperature of its",
+        "centre through the nominal transfer less the die's; a VTEMP error reads the sampled VTEMP the",
+        "same way. The limit is 3 C after trim, with 2 C as the stretch.",
         "",
         "## 2. Results by corner",
         "",

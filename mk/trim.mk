@@ -16,8 +16,9 @@ TRIM_FULL_RECORD   := doc/product-trim.md
 product-trim: rtl
 	$(SIGNOFF) sim $(CONFIG) product_trim --corner $(CORNER) --samples 2 --out build/trim/sim -j 2
 
-# About 20 minutes a run, 63 runs: some 10 hours on two cores. The record is written before the
-# exit status of the runs is passed on, so that failures are recorded too.
+# About 12 minutes a run with the drawn blocks' layout (14 conversions in 3 processes, two runs
+# side by side), 63 runs: some 4 hours on three cores. The record is written before the exit
+# status of the runs is passed on, so that failures are recorded too.
 product-trim-full: rtl layout
 	@mkdir -p $(dir $(TRIM_FULL_DIR))
 	status=0; \

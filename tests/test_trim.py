@@ -21,10 +21,11 @@ def ideal_code(v):
     return min(max(math.floor(v / tr.LSB), 0), tr.CODES - 1)
 
 
-def part(target, offset_v, glitch=0, conversions=3):
+def part(target, offset_v, glitch=0, conversions=3, step_scale=1.0):
     """A part offset_v from nominal at 25 C; the second conversion of each step off by glitch codes."""
     def read(trim):
-        code = ideal_code(target.vtemp25_v + offset_v + (trim - tr.TRIM_MID) * target.step_v)
+        step = step_scale * target.step_v
+        code = ideal_code(target.vtemp25_v + offset_v + (trim - tr.TRIM_MID) * step)
         codes = [code] * conversions
         codes[1] = min(max(code + glitch, 0), tr.CODES - 1)
         return codes
@@ -95,6 +96,76 @@ def test_search_from_both_sides_of_the_edge(sign):
     assert below and above
     assert max(below) + 1 == min(above) == result.first
     assert result.trim == round(tr.TRIM_MID - offset / target.step_v)
+
+
+# ---- the predicted search --------------------------------------------------
+
+def first_reaching(read, target):
+    """The first TRIM whose median code reaches the edge, read at every TRIM."""
+    return next((k for k in range(tr.TRIM_MAX + 1)
+                 if tr.median_code(read(k)) >= target.edge_code), tr.TRIM_MAX + 1)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_prediction_from_both_sides_of_the_edge(sign):
+    # The second TRIM read is the one the code at TRIM 32 predicts, on the far side of the edge
+    target = TARGETS["committed"]
+    offset = mid_step_offset(target, 22 if sign > 0 else 44)
+    read = part(target, offset)
+    result = tr.search(read, target)
+    first = tr.predicted_first(tr.TRIM_MID, result.medians[tr.TRIM_MID], target)
+    assert result.order[1] == (first - 1 if sign > 0 else first)
+    assert result.first == first_reaching(read, target)
+    assert len(result.order) <= 4
+
+
+@pytest.mark.parametrize("name", sorted(TARGETS))
+def test_prediction_reads_fewer_trims_than_bisection(name):
+    target = TARGETS[name]
+    rng = random.Random(11)
+    reads, bisected = [], []
+    for _ in range(300):
+        offset = rng.uniform(-28 * target.step_v, 28 * target.step_v)
+        result = tr.search(part(target, offset), target)
+        plain = tr.search(part(target, offset), target, predict=False)
+        assert (result.trim, result.first) == (plain.trim, plain.first)
+        reads.append(len(result.order))
+        bisected.append(len(plain.order))
+    assert max(reads) <= 4
+    assert sum(reads) / len(reads) < 3.5 < sum(bisected) / len(bisected)
+
+
+@pytest.mark.parametrize("step_scale", [0.6, 0.8, 1.25, 1.6])
+def test_prediction_that_misses_still_converges(step_scale):
+    # A part whose TRIM step is far from nominal sends the prediction wide; the bracket still closes
+    target = TARGETS["committed"]
+    rng = random.Random(int(step_scale * 100))
+    for _ in range(200):
+        offset = rng.uniform(-18 * target.step_v, 18 * target.step_v)
+        read = part(target, offset, step_scale=step_scale)
+        result = tr.search(read, target)
+        assert result.first == first_reaching(read, target)
+        assert result.first == tr.search(read, target, predict=False).first
+        below = [k for k in result.order if result.medians[k] < target.edge_code]
+        above = [k for k in result.order if result.medians[k] >= target.edge_code]
+        assert max(below) + 1 == min(above) == result.first
+        assert len(result.order) <= 1 + tr.PREDICTED + 6
+
+
+def test_codes_that_do_not_follow_trim_end_the_search():
+    # A part stuck at the edge code: predictions step one TRIM at a time, then bisection ends it
+    target = TARGETS["committed"]
+    stuck = lambda trim: [target.edge_code] * 3
+    with pytest.raises(tr.TrimError, match="too warm, beyond the trim's reach"):
+        tr.search(stuck, target)
+    for seed in range(50):
+        rng = random.Random(seed)
+        noise = lambda trim: [rng.randrange(tr.CODES)] * 3
+        try:
+            result = tr.search(noise, target)
+            assert len(result.order) <= 1 + tr.PREDICTED + 6
+        except tr.TrimError as e:
+            assert "beyond the trim's reach" in str(e)
 
 
 @pytest.mark.parametrize("glitch", [-9, -1, 1, 40])

@@ -23,6 +23,7 @@ CODES      = 1 << BITS
 LSB        = VREF / CODES
 TRIM_MID   = 32
 TRIM_MAX   = 63
+PREDICTED  = 4        # predicted reads before bisection
 T_TRIM     = 25.0       # C
 
 
@@ -147,10 +148,17 @@ class TrimResult:
     medians: dict = field(default_factory=dict)   # {TRIM: median code}
 
 
-def search(read_codes, target=None):
-    """One-point trim at 25 C by bisection on the codes read at each TRIM.
+def predicted_first(trim, code, target):
+    """The first TRIM that should reach the edge, from one code read and the nominal TRIM step."""
+    return math.ceil(trim + (target.edge_code - code - 0.5) * LSB / target.step_v)
+
+
+def search(read_codes, target=None, predict=True):
+    """One-point trim at 25 C on the codes read at each TRIM.
 
     read_codes: a callable TRIM -> codes of a few conversions, or a record {TRIM: [codes]}.
+    With predict, each TRIM read after TRIM 32 is the one its last code predicts through the
+    nominal TRIM step, inside the bracket the codes leave; without, it bisects from TRIM 32.
     Returns a TrimResult; raises TrimError for a part beyond the trim's reach or a bad record.
     """
     if target is None:
@@ -168,14 +176,32 @@ def search(read_codes, target=None):
         return medians[k] >= edge
 
     # Below lo the code stays under the edge, from hi up it reaches it; -1 and 64 are never read.
-    # The upper mid tries TRIM 32 first, the untrimmed part.
+    # TRIM 32 comes first, the untrimmed part.
     lo, hi = -1, TRIM_MAX + 1
+    if reaches(TRIM_MID):
+        hi = TRIM_MID
+    else:
+        lo = TRIM_MID
+
+    # Each probe is predicted from the code just read and the nominal step: the highest TRIM that
+    # should stay under the edge after a read that reached it, the lowest that should reach it after
+    # one that did not. A prediction outside the bracket, or past PREDICTED reads, gives way to
+    # bisection, so codes that do not follow TRIM still end the search.
+    def next_probe(k, reached):
+        if not predict or len(order) > PREDICTED:
+            return (lo + hi + 1) // 2
+        first = predicted_first(k, medians[k], target)
+        probe = min(first - 1, hi - 1) if reached else max(first, lo + 1)
+        return probe if lo < probe < hi else (lo + hi + 1) // 2
+
+    probe = next_probe(TRIM_MID, hi == TRIM_MID)
     while hi - lo > 1:
-        mid = (lo + hi + 1) // 2
-        if reaches(mid):
-            hi = mid
+        reached = reaches(probe)
+        if reached:
+            hi = probe
         else:
-            lo = mid
+            lo = probe
+        probe = next_probe(probe, reached)
     if hi > TRIM_MAX:
         raise TrimError(f"the part reads code {medians[TRIM_MAX]} at TRIM {TRIM_MAX}, still under "
                         f"the nominal 25 C edge of code {edge}: it reads too cold, beyond the trim's reach")
