@@ -272,3 +272,25 @@ ZTC sweep ("ZTC sweep of the Siatherm core", `make ztc`).
    trimmed part sits at the bottom of code 104 and its centre decodes warm. Quantisation, not a
    trim fault. The VTEMP residual at 25 C lies in -0.02 to +0.49 C, the best a rule with 0.5 C
    steps gives.
+56. **One product_trim run took about 20 minutes** (product_trim sims at every corner, two seeds
+   each, schematic): eleven ngspice processes of three conversions, one a TRIM read. Cause: an
+   Icarus image under d_cosim runs once a process, and each process paid its own netlist load,
+   operating point and pre-roll; the conversions themselves cost 24 s each on the schematic and
+   31 s on the drawn core. Fix: one process a temperature, driven through ngspice's pipe mode;
+   the tester's TRIM pins step between conversions (settled within 1 uV 60 us after a step, 146 us
+   before the next sample), the search starts from a prediction by the code read at TRIM 32, and
+   -40 and 125 C convert at TRIM 32 and then at the chosen TRIM in one transient. Fourteen
+   conversions in three processes take 12 minutes a run with the drawn core (product_trim sim, tt,
+   two seeds: TRIM 31 and 34, err_c 0.69 and 0.78 C). Two traps of pipe mode: `stop when`
+   conditions persist, so each new one follows `delete all`, and the end-of-output marker also
+   appears on ngspice's prompt line, so the whole line is matched.
+57. **Open: one ss_cold part converts code 128 as 133 and 160 as 158** (row
+   converter_code_accuracy, fresh-clone CI run of 2026-12-23 18:24-19:30 UTC, ss_cold sample 3;
+   the other 19 ss_cold samples and every tt and ff_hot sample are within 1 LSB, and codes 34, 104
+   and 216 of the same part are exact). The same seed draws another part than before the VCCD-gated
+   reference of item 47, since sar_dac gained devices ahead of the array; the run of the old cell
+   passes its first three ss_cold samples and the new one misses at sample 3 (converter_codes sims
+   with three samples). Read from that part's waveforms: VREFI holds 1.5998 V with dips to 1.37 V
+   during trials, rgate stays at 0 V and the detector node at 0.35 V, so the reference is not the
+   cause. The errors differ in sign at the two inputs, which points at the trials (the comparator's
+   decision after a large step, or TOP's settling) rather than an offset. Not yet attempted.
