@@ -54,48 +54,51 @@ The RSEL and TRIM pins reset to 0 while VCCD is off or falls below about 0.8 V.
 
 ## Results
 
-Figures of the full sign-off run on a fresh clone, 2026-12-23, 12:54-13:50 UTC (`bash .ci/run`,
-whose `signoff run signoff/siatherm.toml` took 51 min on 8 cores shared with other simulations;
-its report is build/signoff/siatherm/report.json, not committed). Verdict: **SIGNOFF OPEN**, not
-signed off, 55 of 62 items passed; every failing row stands in `signoff/pending`. The drawn
+Figures of the full sign-off run on a fresh clone, 2026-12-23, 19:33-20:23 UTC (`bash
+.ci/run`, 50 minutes on 8 cores; its report is build/signoff/siatherm/report.json, not
+committed). Verdict: **SIGNOFF OPEN**, not signed off, 64 of 67 spec items passed; every
+failing row stands in `signoff/pending`, and the planted faults are caught (3 of 3). The drawn
 blocks' own configurations, signoff/ztc_core.toml and signoff/op1.toml, gave SIGNOFF PASS in the
-same run. Every bench simulates the extracted ztc_core and op1 and the other cells' schematics;
-the schematic column is `signoff sim signoff/siatherm.toml tempco supply power --schematic`, run
-while a sar_dac change that was not landed stood in the working tree, so its current figure
-may include that change.
+same run. Every bench simulates the extracted ztc_core and op1 and the other cells' schematics.
+Minimum, typical and maximum over the corners are in "Siatherm datasheet", section 4.
 
-| specification row | limit | extracted core, worst (corner) | schematic, worst | verdict |
-|---|---|---|---|---|
-| slope | >= 6 mV/C | 6.900 mV/C (ff_hot) | 6.899 mV/C | met |
-| window, lowest VTEMP | >= 0.1 V | 0.129 V (ss_cold) | 0.129 V | met |
-| window, highest VTEMP | <= 1.5 V | 1.411 V (ff_hot) | 1.411 V | met |
-| nonlinearity | <= 1.5 C | 1.126 C (ff_hot) | 1.105 C | met |
-| trim error, 20 seeds, every corner | <= 3 C | 1.560 C (ff_hot, sample 18) | not run | met, stretch 2 C met |
-| ZTC drift of VREF5 | <= 250 ppm/C | 53.7 ppm/C (ff_hot) | 53.7 ppm/C | met, stretch 120 met |
-| supply, 3.0 to 3.6 V | <= 1 C | 0.017 C (tt, 125 C) | 0.017 C | met |
-| chain against the model | <= 1 LSB | no figure: the model is not built | | pending |
-| supply current, tt, converting | <= 120 uA | 42.0 uA | 43.3 uA | met |
+The specification's rows are listed below, worst over the corners.
 
-The trim row was not run on the schematic: its 60 runs take most of an hour of CPU.
+| specification row | limit | worst (corner) | verdict |
+|---|---|---|---|
+| slope | >= 6 mV/C | 6.90036 mV/C (ff_hot) | met |
+| window, lowest VTEMP | >= 0.1 V | 0.12918 V (ss_cold) | met |
+| window, highest VTEMP | <= 1.5 V | 1.41113 V (ff_hot) | met |
+| nonlinearity | <= 1.5 C | 1.12551 C (ff_hot) | met |
+| trim error, 20 seeds, every corner | <= 3 C | 1.55965 C (ff_hot sample 18) | met, stretch 2 C met |
+| ZTC drift of VREF5 | <= 250 ppm/C | 53.7059 ppm/C (ff_hot) | met, stretch 120 met |
+| supply, 3.0 to 3.6 V | <= 1 C | 0.0172071 C (tt temp=125) | met |
+| chain against the model | <= 1 LSB | 1 LSB (tt temp=125) | met |
+| supply current, tt, converting | <= 120 uA | 42.0522 uA (tt) | met |
 
 The main function converts: the locked rows conversion_tt and conversion hold each code within
-1 LSB of the ideal quantisation of the VTEMP it sampled, at -40, 25 and 125 C at every corner
-(worst 1 LSB). Other rows of the same run:
+1 LSB of the ideal quantisation of the VTEMP it sampled (worst 1 LSB, tt at 125 C). The other rows of the same
+run are listed below.
 
-| project row | bound | worst figure | verdict |
+| row | bound | worst figure | verdict |
 |---|---|---|---|
-| core loop phase margin, RSEL 0/4/7 and pins loaded | >= 45 deg (60 at tt) | 63.7 deg (ss_cold); 70.7 at tt | met |
-| start-up: ramps, orders, dip, stuck states, ripple | alive, <= 1 mV | alive in every run; 0.0002 mV | met |
-| TRIM step drift, -40 to 125 C | <= 1 % | 0.29 % (ss_cold) | met |
-| RSEL switch Ron / leakage at 125 C | <= 0.1 % of R / of I | 0.052 % / 0.077 % | met |
-| lvlshift after a VCCD drop | Y <= 0.1 V | 0.9 uV | met |
-| converter edges in situ | <= 0.5 LSB | 0.362 LSB (ff_hot) | met |
-| converter codes, 20 seeds, every corner | <= 1 LSB | 1 LSB | met |
-| TOP at the start of trials / in reset | >= -0.2 V | 0.159 V / 0.796 V | met |
-| thin devices at the start of trials / in reset | <= 1.98 V | 2.002 V / 2.020 V (ff_hot) | pending |
-| thin side above VCCD while VCCD ramps | <= 0.1 V | 0.689 V (ss_cold) | pending |
-| trim, decoded ideal code after trim | <= 3 C | 1.70 C (ff_hot, sample 2) | met |
-| sar_ctrl testbench | 0 failures | 0 | met |
+| core loop phase margin, RSEL 0/4/7 and pins loaded | >= 45 deg (60 at tt) | 63.7219 deg (ss_cold); 70.6514 deg at tt | met |
+| op3 gain against -4 | <= 0.5 % | 0.00366429 % (ff_hot) | met |
+| thin side above VCCD while VCCD ramps | <= 0.1 V | 0.0691146 V (ff_hot) | met |
+| TRIM step drift, -40 to 125 C | <= 1 % | 0.290859 % (ss_cold) | met |
+| product trim on the macro's codes, tt, 5 seeds | <= 3 C (stretch 2 C) | 0.77956 C (tt sample 2) | met, stretch met |
+| converter edges in situ | <= 0.5 LSB | 0.3616 LSB (ff_hot) | met |
+| converter codes, 20 seeds, every corner | <= 1 LSB | 5 LSB (ss_cold sample 3) | pending |
+| thin devices at the start of trials / in reset | <= 1.98 V | 1.9985 V (ff_hot) / 2.0201 V (ff_hot temp=125) | pending |
+| sar_ctrl testbench, RTL / routed netlist | 0 failures | 0 (tt) / 0 (tt) | met |
+| sar_ctrl setup / hold slack after routing | >= 0 ns | 3.977 ns (tt) / 0.2064 ns (tt) | met |
+| sar_ctrl routing violations | 0 | 0 (tt) | met |
+
+The product trim's full run, 20 seeds at every corner, is `make product-trim-full` ("Siatherm
+product trim: the full run"); one run takes 9 to 19 minutes, so CI keeps the tt row of 5 seeds.
+This session stopped it after 22 of its 60 runs. The chain keeps sar_ctrl under d_cosim: the
+power bench, with the routed gates at transistor level, takes about 20 minutes for one conversion
+period.
 
 ## Commands
 
@@ -129,6 +132,7 @@ The other targets are listed below.
 
 CI runs `.ci/run`: it installs what it uses, runs `make test`, draws the core, runs `signoff run`
 on signoff/ztc_core.toml, signoff/op1.toml and signoff/siatherm.toml, and prints `signoff/pending`.
+On a fresh clone it took 50 minutes on 8 cores (2026-12-23), over its aim of 30 minutes.
 
 ## Tools
 
