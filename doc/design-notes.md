@@ -294,3 +294,9 @@ ZTC sweep ("ZTC sweep of the Siatherm core", `make ztc`).
    during trials, rgate stays at 0 V and the detector node at 0.35 V, so the reference is not the
    cause. The errors differ in sign at the two inputs, which points at the trials (the comparator's
    decision after a large step, or TOP's settling) rather than an offset. Not yet attempted.
+58. **Open, no row: sar_comp's device xn4 sees 2.18 V at ff_hot over the converter_guard run as
+   a whole** (thin_max_v, fresh-clone CI run of 2026-12-23 19:33-20:23 UTC), outside the windows
+   at the start of trials and in reset that the rows converter_thin_at_start and
+   converter_thin_in_reset judge. Not traced yet. In the same run's power bench, with sar_ctrl's
+   routed gates at transistor level, EOC peaks at 1.947 V at tt (VCCD 1.8 V), an edge overshoot
+   also not traced.
