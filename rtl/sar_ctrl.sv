@@ -5,16 +5,21 @@
 // Sequence, in CLK rising edges from the edge at which the synchronised START is seen (edge 0).
 // CLK is 32.768 kHz.
 //
-//   edge 0      SAMPLE rises (it is already high after a reset): the bottom plates track VIN.
+//   edge 0      the conversion starts; SAMPLE is already high and the bottom plates track VIN.
 //   edge 1      B takes 0x80, the first trial code, while SAMPLE still holds the bit switches off.
 //   edge 2      SAMPLE falls; the trial of bit 7 is under way with B already valid.
 //   edge 2.5    CMP_CLK rises at CLK falling, half a CLK after B moved; sar_comp decides.
 //   edge 3..9   bit kept when CMP is high, else cleared; the next lower bit set for its trial.
-//   edge 10     DOUT takes the finished code, EOC rises; B holds the code.
+//   edge 10     DOUT takes the finished code, EOC rises, SAMPLE rises; B holds the code.
 //   edge 11     EOC falls; the controller is idle again.
+//   edge 12     B clears, a CLK after the bit switches opened.
+//
+// SAMPLE stays high while idle, so the array tracks VIN between conversions and TOP never floats.
+// A conversion's sampling lasts at least six CLK: from edge 10 of the one before to edge 2, with
+// a START seen no earlier than edge 11.
 //
 // B changes only while SAMPLE is high or a trial is under way, never at SAMPLE's fall. sar_dac
-// enables its bit switches 6-11 ns after SAMPLE falls; a code that arrived with that edge left
+// enables its bit switches some ns after SAMPLE falls; a code that arrived with that edge left
 // every bottom plate grounded for tens of ns and pulled TOP below ground.
 //
 // START is asynchronous to CLK and may be a 1 us pulse. Its rising edge sets a flop clocked by
@@ -94,7 +99,6 @@ module sar_ctrl (
             state        <= SAMP;
             busy         <= 1'b1;
             sample_count <= 1'b0;
-            SAMPLE       <= 1'b1;
           end
         SAMP:
           if (!sample_count) begin
@@ -107,11 +111,12 @@ module sar_ctrl (
           end
         TRIAL:
           if (mask[0]) begin
-            state <= DONE;
-            trial <= 1'b0;
-            mask  <= 8'h00;
-            DOUT  <= code;
-            EOC   <= 1'b1;
+            state  <= DONE;
+            trial  <= 1'b0;
+            mask   <= 8'h00;
+            DOUT   <= code;
+            EOC    <= 1'b1;
+            SAMPLE <= 1'b1;
           end else begin
             mask <= mask >> 1;
           end

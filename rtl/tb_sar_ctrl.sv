@@ -19,13 +19,14 @@
 //            during sampling, a trial, EOC and the synchroniser's latency, and START while
 //            RST_N is low: SAMPLE rises and the other outputs clear at once (B at the next CLK
 //            rising), SAMPLE stays high and nothing resumes, the next START converts
-// Checked in every conversion by monitors: START to SAMPLE falling 4 to 5 CLK; SAMPLE two CLK
-// when it rose for the conversion; B = 80 at SAMPLE falling and unchanged for the CLK before;
-// eight CMP_CLK, each rising at a CLK falling edge, half a CLK long, with B holding the expected
-// trial code; B changing only at CLK rising; SAMPLE falling to EOC rising eight CLK; EOC one CLK;
-// DOUT and B equal to the code at EOC; DOUT changing only with EOC; B holding the code until
-// SAMPLE. Every output is checked for X and Z just after every CLK edge, from the first edge on;
-// an unknown output fails the case under way.
+// Checked in every conversion by monitors: START to SAMPLE falling 4 to 5 CLK; SAMPLE high for
+// at least six CLK when it rose with a conversion's EOC; B = 80 at SAMPLE falling and unchanged
+// for the CLK before; eight CMP_CLK, each rising at a CLK falling edge, half a CLK long, with B
+// holding the expected trial code; B changing only at CLK rising; SAMPLE falling to EOC rising
+// eight CLK; EOC one CLK; SAMPLE rising with EOC; DOUT and B equal to the code at EOC; DOUT
+// changing only with EOC; B holding the code until SAMPLE is high, then cleared. Every output is
+// checked for X and Z just after every CLK edge, from the first edge on; an unknown output fails
+// the case under way.
 //
 // Runs on the RTL and on the flow's gate netlist with the kit's cell models (flops switch 1 ns
 // after the clock there: TOL and SETTLE are raised for that run).
@@ -96,7 +97,7 @@ module tb_sar_ctrl;
   real    t_b_change = -1.0;
   integer n_samp_rise = 0, n_samp_fall = 0, n_eoc_rise = 0, n_eoc_fall = 0, n_cmpclk = 0;
   bit     holding = 1'b0;        // B must hold the finished code until SAMPLE
-  bit     rose = 1'b0;           // SAMPLE rose for this conversion, not with a reset
+  bit     rose = 1'b0;           // SAMPLE rose with a conversion's EOC, not with a reset
 
   always @(posedge CLK) t_clk_rise = $realtime;
   always @(negedge CLK) t_clk_fall = $realtime;
@@ -115,7 +116,7 @@ module tb_sar_ctrl;
       n_cmpclk    = 0;
       holding     = 1'b0;
       if (rose)
-        check(rabs(t_samp_fall - t_samp_rise - 2.0 * TCLK) < TOL, "SAMPLE not two CLK long");
+        check(t_samp_fall - t_samp_rise > 6.0 * TCLK - TOL, "SAMPLE high for less than six CLK");
       rose = 1'b0;
       check(B === 8'h80, $sformatf("B = %02h as SAMPLE falls, expected 80", B));
       check(t_samp_fall - t_b_change > TCLK - TOL, "B moved less than a CLK before SAMPLE fell");
@@ -148,6 +149,7 @@ module tb_sar_ctrl;
     check(n_cmpclk == 8, $sformatf("%0d CMP_CLK in the conversion, expected 8", n_cmpclk));
     check(DOUT === vin_code[7:0], $sformatf("DOUT = %02h, expected %02h", DOUT, vin_code[7:0]));
     check(B === vin_code[7:0], $sformatf("B = %02h at EOC, expected %02h", B, vin_code[7:0]));
+    check(SAMPLE === 1'b1 && rabs($realtime - SETTLE - t_samp_rise) < TOL, "SAMPLE did not rise with EOC");
     holding = 1'b1;
   end
 
@@ -196,16 +198,12 @@ module tb_sar_ctrl;
     START = 1'b0;
   endtask
 
-  // Wait (at most nclk CLK) until SAMPLE rises, or EOC falls after ef0.
-  task automatic wait_sample(input integer nclk);
-    integer s0;
-    s0 = n_samp_rise;
-    fork
-      wait (n_samp_rise > s0);
-      repeat (nclk) @(posedge CLK);
-    join_any
-    disable fork;
-    check(n_samp_rise > s0, $sformatf("no SAMPLE within %0d CLK", nclk));
+  // After a START edge away from CLK's edges, wait for the conversion's edge 0: the third CLK
+  // rising (capture, two synchroniser flops). SAMPLE is high there and falls two CLK later.
+  task automatic wait_edge0;
+    repeat (3) @(posedge CLK);
+    #(SETTLE);
+    check(SAMPLE === 1'b1, "SAMPLE low at the conversion's edge 0");
   endtask
 
   task automatic wait_eoc_fall(input integer ef0, input integer nclk);
@@ -240,7 +238,8 @@ module tb_sar_ctrl;
     #1.0;
     check(n_samp_fall == s0 + 1, "a further conversion started");
     check(n_eoc_rise == e0 + 1, $sformatf("%0d EOC pulses, expected 1", n_eoc_rise - e0));
-    check(DOUT === vin_code[7:0] && B === vin_code[7:0], "DOUT or B did not hold the code");
+    check(DOUT === vin_code[7:0], "DOUT did not hold the code");
+    check(SAMPLE === 1'b1 && B === 8'h00, $sformatf("idle with SAMPLE %b B %02h, expected 1 and 00", SAMPLE, B));
   endtask
 
   // One conversion of 'code' with a START pulse 'phase' ns after a CLK rising edge.
@@ -274,14 +273,14 @@ module tb_sar_ctrl;
     end
   endtask
 
-  // A conversion of 'code' with a reset 'at' CLK after SAMPLE rises.
+  // A conversion of 'code' with a reset 'at' CLK after its edge 0.
   task automatic reset_during(input integer code, input real at);
     vin_code = code;
     @(posedge CLK);
     #(0.37 * TCLK);
     pulse_start(TSTART);
-    wait_sample(4);
-    #(at * TCLK);
+    wait_edge0;
+    #(at * TCLK - SETTLE);
     RST_N = 1'b0;
     #1.0;
     check_cleared(0);
@@ -379,15 +378,15 @@ module tb_sar_ctrl;
     // busy: START edges during a conversion are ignored
     begin : busy_cases
       for (k = 0; k < 7; k++) begin
-        begin_case($sformatf("busy: START %0.1f CLK after SAMPLE rises", at_clk[k]));
+        begin_case($sformatf("busy: START %0.1f CLK after the conversion's edge 0", at_clk[k]));
         vin_code = (k * 71 + 29) % 256;
         @(posedge CLK);
         #(0.55 * TCLK);
         s0 = n_samp_fall; e0 = n_eoc_rise; ef0 = n_eoc_fall;
         t0 = $realtime;
         pulse_start(TSTART);
-        wait_sample(4);
-        #(at_clk[k] * TCLK);
+        wait_edge0;
+        #(at_clk[k] * TCLK - SETTLE);
         pulse_start(TSTART);
         finish_conversion(t0, s0, e0, ef0, 8);
         end_case;
@@ -400,7 +399,7 @@ module tb_sar_ctrl;
     s0 = n_samp_fall; e0 = n_eoc_rise; ef0 = n_eoc_fall;
     t0 = $realtime;
     pulse_start(TSTART);
-    wait_sample(4);
+    wait_edge0;
     for (i = 0; i < 15; i++) begin
       #(0.7 * TCLK - TSTART);
       pulse_start(TSTART);
