@@ -2,12 +2,11 @@
 * supply: VTEMP at VDDA 3.0 and 3.6 V
 * ============================================================================
 .include afe_fixture.spice
+.csparam vdd0={vdd}
 
 .control
 save v(vtemp) v(vref5) i(vibo) v(vdda)
 * Each analysis is a plot of its own: values cross between them as variables ($name).
-op
-set vdd0 = "$&v(vdda)"
 
 * VTEMP at the row's temperature, VDDA 3.0 and 3.6 V
 alter VDDA = 3.0
@@ -23,18 +22,17 @@ set a36 = "$&v(vref5)"
 let al36 = (v(vref5) gt 1.2) * (v(vref5) lt 1.6) * (i(vibo) gt 0.75e-6) * (i(vibo) lt 2e-6)
 set al36s = "$&al36"
 
-* slope from the endpoints at the corner's VDDA
-alter VDDA = $vdd0
-dc temp -40 125 5
-* 34 points: index 0 is -40 C, index 33 is 125 C
-let npts = length(v(vtemp))
-if npts <> 34
-  echo "supply: the temperature sweep gave $&npts points, 34 expected"
-  quit 1
-end
+* slope from the endpoints at the corner's VDDA: two operating points, not a sweep
+alter VDDA = $&vdd0
+option temp=-40
+op
+set vcold = "$&v(vtemp)"
+option temp=125
+op
+set vhot = "$&v(vtemp)"
 
 * shift_c: the VTEMP shift over the slope; alive at both supplies
-let slope = (v(vtemp)[33] - v(vtemp)[0])/165
+let slope = ($vhot - $vcold)/165
 let shift = abs($v36 - $v30)/slope
 let dvm = ($v36 - $v30)*1000
 let dv5 = ($a36 - $a30)*1000

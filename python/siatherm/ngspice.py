@@ -22,6 +22,10 @@ class SimError(RuntimeError):
     """ngspice failed, or printed fewer figures than the deck asked for."""
 
 
+class ModelRefused(SimError):
+    """The kit's model refused a device in its own parameter checks (a size outside a bin's range)."""
+
+
 def header(process, rescap):
     """The model lines for one MOS process (tt, ss, ff) and one res/cap corner (typical, high, low)."""
     par = {"typical": "nom", "high": "high", "low": "low"}[rescap]
@@ -54,10 +58,12 @@ def run(deck, outputs=(), sourcepath=None):
         with open(path, "w") as f:
             f.write(deck)
         with open(os.path.join(d, ".spiceinit"), "w") as f:
-            f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+            f.write("set num_threads=1\nset ngbehavior=hsa\n")
             if sourcepath:
                 f.write(f"setcs sourcepath = ( $sourcepath '{sourcepath}' )\n")
         p = subprocess.run(["ngspice", "-b", path], cwd=d, capture_output=True, text=True)
+        if re.search(r"^Fatal error: detected during .* parameter checking", p.stdout + p.stderr, re.M):
+            raise ModelRefused(f"the model refused a device:\n{(p.stdout + p.stderr)[-3000:]}")
         for name in outputs:
             fp = os.path.join(d, name)
             if not os.path.exists(fp):

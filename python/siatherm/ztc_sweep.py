@@ -151,12 +151,14 @@ def main(out=sys.stdout):
         p("|---|---|---|---|---|---|---|")
         grid = [(w1, w2, lr) for w1 in W1_GRID for w2 in W2_GRID for lr in LR_GRID]
         results = []
-        failed = 0
+        failed = refused = 0
         for res in ex.map(_loop_job_safe, grid):
-            if res is None:
+            if res == "refused":
+                refused += 1
+            elif res is None:
                 failed += 1
-                continue
-            results.append(res)
+            else:
+                results.append(res)
     ok = []
     for w1, w2, lr, rows in results:
         tt = rows[0]
@@ -169,8 +171,9 @@ def main(out=sys.stdout):
         tt = rows[0]
         p(f"| {w1:.2f} | {w2:.2f} | {lr} | {worst_d:.0f} | {worst_inl:.3f} | {tt[6]:.2f} | {tt[8] / tt[7]:.3f} |")
     p()
-    p(f"{len(grid)} sizes solved at {len(LOOP_CORNERS)} corners each; {failed} lost the loop's current "
-      f"and were dropped; {len(ok)} met the current window and the drift bound.")
+    p(f"{len(grid)} sizes solved at {len(LOOP_CORNERS)} corners each; {refused} were refused by the kit's "
+      f"own parameter checks at some corner and temperature, {failed} lost the loop's current, and both "
+      f"were dropped; {len(ok)} met the current window and the drift bound.")
     if not ok:
         raise SystemExit("ztc_sweep: no size met the current window and the drift bound")
     worst_inl, worst_d, w1, w2, lr, rows = ok[0]
@@ -190,6 +193,8 @@ def main(out=sys.stdout):
 def _loop_job_safe(args):
     try:
         return _loop_job(args)
+    except ng.ModelRefused:
+        return "refused"
     except ng.SimError:
         return None
 

@@ -23,17 +23,17 @@ Rows with the core current at tt, 25 C inside 3.5-7.0 uA and VREF5 box drift at 
 | M1 W um | M2 W um | R length um | worst drift ppm/C | worst VSENSE nonlinearity C | I(25 C) tt uA | I(125)/I(-40) tt |
 |---|---|---|---|---|---|---|
 | 0.60 | 1.00 | 135 | 155 | 1.321 | 3.80 | 0.965 |
-| 0.75 | 2.00 | 135 | 164 | 1.340 | 4.12 | 0.996 |
 | 0.80 | 2.00 | 125 | 151 | 1.385 | 4.49 | 0.999 |
 | 0.65 | 1.40 | 135 | 187 | 1.386 | 4.08 | 0.994 |
 | 0.70 | 1.40 | 125 | 167 | 1.401 | 4.29 | 0.988 |
 | 0.70 | 1.40 | 135 | 197 | 1.406 | 3.87 | 0.971 |
-| 0.75 | 1.40 | 115 | 160 | 1.410 | 4.57 | 0.984 |
 | 0.80 | 1.40 | 105 | 198 | 1.412 | 5.05 | 0.988 |
 | 0.65 | 1.00 | 115 | 194 | 1.452 | 4.41 | 0.973 |
 | 0.70 | 1.00 | 105 | 177 | 1.458 | 4.69 | 0.966 |
+| 0.60 | 0.70 | 105 | 192 | 1.486 | 4.49 | 0.948 |
+| 0.80 | 1.40 | 115 | 182 | 1.504 | 4.47 | 0.968 |
 
-120 sizes solved at 5 corners each; 0 lost the loop's current and were dropped; 23 met the current window and the drift bound.
+120 sizes solved at 5 corners each; 24 were refused by the kit's own parameter checks at some corner and temperature, 0 lost the loop's current, and both were dropped; 18 met the current window and the drift bound.
 
 ## 3. Chosen size
 
