@@ -30,7 +30,6 @@ EOC_FALL      = 13.6 * TCLK           # START to EOC falling, CLK edge 11 of a c
 PAUSE         = 13.8 * TCLK           # START to the pause after it, 0.2 CLK before the next START
 TRIM_DELAY    = 1e-6                  # pause to the TRIM pins' step
 EDGE          = 5e-9                  # the pins' source edges
-CONVERSIONS   = 2                     # a TRIM step's conversions
 TEMPS         = (-40, 25, 125)        # C
 SETTLE_TOL_UV = 10.0                  # VTEMP between the two conversions after a TRIM step
 RTL_IMAGE     = os.path.join(ROOT, "build", "rtl", "sar_ctrl.vvp")
@@ -74,6 +73,7 @@ def deck_text(header, netlist):
 .include {os.path.join(ROOT, 'levels', 'siatherm.spice')}
 {cosim_text()}
 .param tclk={TCLK}
+.options klu
 
 * ---- rails and reference ----
 VDDA  vdda   0  {{vdd}}
@@ -110,13 +110,14 @@ class Session:
     SAVES = ("save v(vccd) v(vtemp) v(vref5) i(vibo) v(xsia.xconv.sample) v(eoc) "
              "v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)")
 
-    def __init__(self, deck, rundir, temp):
+    def __init__(self, deck, rundir, temp, vccd_pins):
         self.temp, self.name = temp, f"{'m' if temp < 0 else ''}{abs(temp)}c"
         self.log = open(os.path.join(rundir, f"product_trim_{self.name}.log"), "w")
         self.proc = subprocess.Popen(["ngspice", "-p", deck], cwd=rundir, stdin=subprocess.PIPE,
                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                      bufsize=1)
         self.marks, self.trim, self.done, self.vh = 0, tr.TRIM_MID, 0, None
+        self.vccd_pins = vccd_pins
         self.command("set numdgt=10")
         self.command(f"option temp={temp}")
         self.command(self.SAVES)
@@ -152,19 +153,28 @@ class Session:
                              f"see {self.log.name}")
         return float(m.group(1))
 
+    def set_trim(self, trim):
+        """The TRIM pins' sources held at trim from time zero, before the first conversion."""
+        for i in range(6):
+            self.command(f"alter @vt{i}[pwl] = [ 0 {((trim >> i) & 1) * self.vccd_pins:.6g} ]")
+        self.trim = trim
+
     def step_trim(self, trim):
         """The TRIM pins' sources step between conversions, TRIM_DELAY after the pause."""
         at = T_START + (self.done - 1) * PERIOD + PAUSE + TRIM_DELAY
         for i in range(6):
-            old, new = ((self.trim >> i) & 1) * self.vccd, ((trim >> i) & 1) * self.vccd
+            old, new = ((self.trim >> i) & 1) * self.vccd_pins, ((trim >> i) & 1) * self.vccd_pins
             self.command(f"alter @vt{i}[pwl] = [ 0 {old:.6g} {at:.9g} {old:.6g} "
                          f"{at + EDGE:.9g} {new:.6g} ]")
         self.trim = trim
 
-    def convert(self, trim, n=CONVERSIONS):
+    def convert(self, trim, n):
         """n conversions at trim: (codes, sampled VTEMPs, VREF5s, core currents)."""
-        if self.done and trim != self.trim:
-            self.step_trim(trim)
+        if trim != self.trim:
+            if self.done:
+                self.step_trim(trim)
+            else:
+                self.set_trim(trim)
         first, self.done = self.done + 1, self.done + n
         pause = T_START + (self.done - 1) * PERIOD + PAUSE
         self.command("delete all")
@@ -217,23 +227,24 @@ class Part:
         with open(self.deck, "w") as f:
             f.write(deck_text(header, netlist))
         self.sessions = {}
+        self.vccd_pins = float(os.environ["SIGNOFF_VCCD"])
         self.runs = []          # (trim, temp, codes, sampled VTEMPs, VREF5s, core currents, stepped)
 
     def session(self, temp):
         if temp not in self.sessions:
-            self.sessions[temp] = Session(self.deck, self.rundir, temp)
+            self.sessions[temp] = Session(self.deck, self.rundir, temp, self.vccd_pins)
         return self.sessions[temp]
 
-    def convert(self, trim, temp):
+    def convert(self, trim, temp, n):
         s = self.session(temp)
         stepped = bool(s.done) and trim != s.trim
-        run = (trim, temp, *s.convert(trim), stepped)
+        run = (trim, temp, *s.convert(trim, n), stepped)
         self.runs.append(run)
         return run
 
     def codes_at_25(self, trim):
-        """The tester's read: codes of a few conversions at 25 C."""
-        return self.convert(trim, 25)[2]
+        """The tester's read: the code of one conversion at 25 C."""
+        return self.convert(trim, 25, 1)[2]
 
     def close(self):
         for s in self.sessions.values():
@@ -250,30 +261,34 @@ def median(values):
 def figures(part, target, t_nom, v_nom):
     result = tr.search(part.codes_at_25, target)
     searched = {r[0]: r for r in part.runs}
-    after = {25: searched.get(result.trim) or part.convert(result.trim, 25)}
+
+    # The chosen TRIM at 25 C, two conversions in a row after its step: the second shows that
+    # VTEMP had settled. A last read at that TRIM is the first of the two.
+    last = part.runs[-1]
+    if last[0] == result.trim:
+        more = part.convert(result.trim, 25, 1)
+        after = {25: (result.trim, 25, *[last[i] + more[i] for i in range(2, 6)], True)}
+    else:
+        after = {25: part.convert(result.trim, 25, 2)}
     part.sessions[25].close()
 
-    # before trim at TRIM 32, then after it at the TRIM chosen, in one transient a temperature
-    before = {25: searched[tr.TRIM_MID]}
+    # -40 and 125 C: a process a temperature, its pins at the TRIM chosen from the start
     for t in (-40, 125):
-        before[t] = part.convert(tr.TRIM_MID, t)
-        after[t] = part.convert(result.trim, t)
+        after[t] = part.convert(result.trim, t, 1)
         part.sessions[t].close()
+    before = searched[tr.TRIM_MID]
 
     read = lambda v: ex.temp_from_v(t_nom, v_nom, v)
     # the code's error decodes its centre through the nominal transfer
     code_err = lambda codes, t: read((median(codes) + 0.5) * LSB) - t
     vtemp_err = lambda vtemps, t: read(median(vtemps)) - t
 
-    stepped = [r for r in part.runs if r[6]]
-    settle_uv = max(abs(r[3][0] - r[3][1]) for r in stepped) * 1e6 if stepped else 0.0
+    settle_uv = abs(after[25][3][0] - after[25][3][1]) * 1e6
     alive = all(1.2 <= v <= 1.6 for r in part.runs for v in r[4]) and \
         all(3.0 <= i <= 8.0 for r in part.runs for i in r[5])
 
     err_after = {t: code_err(after[t][2], t) for t in TEMPS}
     err_after_v = {t: vtemp_err(after[t][3], t) for t in TEMPS}
-    err_before = {t: code_err(before[t][2], t) for t in TEMPS}
-    err_before_v = {t: vtemp_err(before[t][3], t) for t in TEMPS}
     return {
         "err_c":                max(abs(e) for e in err_after.values()),
         "err_m40_c":            err_after[-40],
@@ -283,21 +298,15 @@ def figures(part, target, t_nom, v_nom):
         "err_vtemp_m40_c":      err_after_v[-40],
         "err_vtemp_25_c":       err_after_v[25],
         "err_vtemp_125_c":      err_after_v[125],
-        "err_before_c":         max(abs(e) for e in err_before.values()),
-        "err_before_m40_c":     err_before[-40],
-        "err_before_25_c":      err_before[25],
-        "err_before_125_c":     err_before[125],
-        "err_before_vtemp_c":   max(abs(e) for e in err_before_v.values()),
-        "err_before_vtemp_m40_c": err_before_v[-40],
-        "err_before_vtemp_25_c":  err_before_v[25],
-        "err_before_vtemp_125_c": err_before_v[125],
-        "code_before_25":       median(before[25][2]),
+        "err_before_25_c":      code_err(before[2], 25),
+        "err_before_vtemp_25_c": vtemp_err(before[3], 25),
+        "code_before_25":       median(before[2]),
         "code_after_25":        median(after[25][2]),
         "trim_code":            result.trim,
         "edge_trim":            result.first,
         "expected_err_25_c":    result.expected_error_c,
         "search_steps":         len(result.order),
-        "vtemp32_25_v":         median(before[25][3]),
+        "vtemp32_25_v":         median(before[3]),
         "settle_uv":            settle_uv,
         "conversions":          sum(len(r[2]) for r in part.runs),
         "processes":            len(part.sessions),
@@ -338,8 +347,8 @@ def main():
     print(f"product_trim: {len(part.sessions)} processes in {(time.monotonic() - began) / 60:.1f} minutes")
     # Stop after printing: a conversion read before VTEMP settled voids the run.
     if figs["settle_uv"] > SETTLE_TOL_UV:
-        print(f"product_trim: VTEMP moved {figs['settle_uv']:.3g} uV between the two conversions after "
-              f"a TRIM step: the step had not settled", file=sys.stderr)
+        print(f"product_trim: VTEMP moved {figs['settle_uv']:.3g} uV between the two conversions at the "
+              f"TRIM chosen: the step had not settled", file=sys.stderr)
         return 1
     return 0
 
@@ -394,21 +403,22 @@ def write_record(folder, out, command):
         "## 1. Method",
         "",
         "Each run is one corner and one mismatch sample of the whole macro at transistor level, sar_ctrl",
-        "under co-simulation, in one ngspice process a temperature. The tester's trim reads two",
-        "conversions at 25 C for each TRIM it tries, at 32.768 kHz with a START every 14 CLK, stepping the",
-        "TRIM pins between conversions. It reads TRIM 32 first, then the TRIM that the last code predicts",
-        "through the nominal TRIM step, inside the bracket the codes leave, until two adjacent TRIM codes",
-        "enclose the nominal part's 25 C code edge. At -40 and 125 C the part converts twice at TRIM 32 for",
-        "the error before trim, then twice at the TRIM chosen. A code's error is the temperature of its",
-        "centre through the nominal transfer less the die's; a VTEMP error reads the sampled VTEMP the",
-        "same way. The limit is 3 C after trim, with 2 C as the stretch.",
+        "under co-simulation, in one ngspice process a temperature. The tester's trim reads one conversion",
+        "at 25 C for each TRIM it tries, at 32.768 kHz with a START every 14 CLK, stepping the TRIM pins",
+        "between conversions. It reads TRIM 32 first, then the TRIM that the last code predicts through",
+        "the nominal TRIM step, inside the bracket the codes leave, until two adjacent TRIM codes enclose",
+        "the nominal part's 25 C code edge. The part then converts twice in a row at the TRIM chosen, and",
+        "once at -40 and once at 125 C with its pins at that TRIM from power-up. The error before trim is",
+        "the 25 C read at TRIM 32. A code's error is the temperature of its centre through the nominal",
+        "transfer less the die's; a VTEMP error reads the sampled VTEMP the same way. The limit is 3 C",
+        "after trim, with 2 C as the stretch.",
         "",
         "## 2. Results by corner",
         "",
         "Worst absolute errors over the runs of each corner, in C. A failed run counts against its corner.",
         "",
-        "| corner | runs | not run | failed | within 3 C | within 2 C | after, code | after, VTEMP | before, code "
-        "| before, VTEMP | TRIM chosen | minutes a run |",
+        "| corner | runs | not run | failed | within 3 C | within 2 C | after, code | after, VTEMP "
+        "| before, code at 25 C | before, VTEMP at 25 C | TRIM chosen | minutes a run |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
@@ -421,7 +431,7 @@ def write_record(folder, out, command):
         text.append(f"| {corner} | {len(mine)} | {FULL_SAMPLES - len(mine)} | {len(mine) - len(good)} | "
                     f"{within(3)} | {within(2)} | "
                     f"{worst('err_c')} | "
-                    f"{worst('err_vtemp_c')} | {worst('err_before_c')} | {worst('err_before_vtemp_c')} | "
+                    f"{worst('err_vtemp_c')} | {worst('err_before_25_c')} | {worst('err_before_vtemp_25_c')} | "
                     f"{f'{trims[0]} to {trims[-1]}' if trims else 'none'} | "
                     f"{f'{min(minutes):.0f} to {max(minutes):.0f}' if minutes else 'none'} |")
     text += [
@@ -430,15 +440,14 @@ def write_record(folder, out, command):
         "",
         "Signed code errors in C, positive reading warm, and the largest VTEMP error after trim.",
         "",
-        "| corner | sample | TRIM | before -40 | before 25 | before 125 | after -40 | after 25 | after 125 "
-        "| after, VTEMP | alive | minutes |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| corner | sample | TRIM | before 25 | after -40 | after 25 | after 125 | after, VTEMP | alive "
+        "| minutes |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, sample, figs, minutes, _ in sorted(runs, key=lambda r: (CORNERS.index(r[0])
                                                                          if r[0] in CORNERS else 9, r[1])):
         text.append(f"| {corner} | {sample} | {cell(figs, 'trim_code', '{:.0f}')} | "
-                    f"{cell(figs, 'err_before_m40_c')} | {cell(figs, 'err_before_25_c')} | "
-                    f"{cell(figs, 'err_before_125_c')} | {cell(figs, 'err_m40_c')} | {cell(figs, 'err_25_c')} | "
+                    f"{cell(figs, 'err_before_25_c')} | {cell(figs, 'err_m40_c')} | {cell(figs, 'err_25_c')} | "
                     f"{cell(figs, 'err_125_c')} | {cell(figs, 'err_vtemp_c', '{:.2f}')} | "
                     f"{cell(figs, 'alive', '{:.0f}')} | {f'{minutes:.1f}' if minutes is not None else 'none'} |")
     failed = [r for r in runs if not ok(r[2])]

@@ -6,7 +6,7 @@
 
 TRIM_FULL_DIR      := build/trim/full
 TRIM_FULL_SAMPLES  ?= 20
-TRIM_FULL_JOBS     ?= 2
+TRIM_FULL_JOBS     ?= 4
 TRIM_FULL_CORNERS  := tt,ss_cold,ff_hot
 TRIM_FULL_RECORD   := doc/product-trim.md
 
@@ -16,9 +16,9 @@ TRIM_FULL_RECORD   := doc/product-trim.md
 product-trim: rtl
 	$(SIGNOFF) sim $(CONFIG) product_trim --corner $(CORNER) --samples 2 --out build/trim/sim -j 2
 
-# About 12 minutes a run with the drawn blocks' layout (14 conversions in 3 processes, two runs
-# side by side), 63 runs: some 4 hours on three cores. The record is written before the exit
-# status of the runs is passed on, so that failures are recorded too.
+# About 4 minutes a run with the drawn blocks' layout (six or seven conversions in 3 processes),
+# 63 runs: about an hour on four cores. The record is written before the exit status of the runs
+# is passed on, so that failures are recorded too.
 product-trim-full: rtl layout
 	@mkdir -p $(dir $(TRIM_FULL_DIR))
 	status=0; \
