@@ -300,3 +300,40 @@ ZTC sweep ("ZTC sweep of the Siatherm core", `make ztc`).
    converter_thin_in_reset judge. Not traced yet. In the same run's power bench, with sar_ctrl's
    routed gates at transistor level, EOC peaks at 1.947 V at tt (VCCD 1.8 V), an edge overshoot
    also not traced.
+
+## CI time and the models' own checks
+
+59. **An operating point of the front end costs 2 to 4 s, and a temperature sweep as much a
+   point** (scratch decks from the trim bench's deck at tt). Every point needs dynamic gmin
+   stepping; a DC sweep of temperature starts each point afresh, and a DC sweep of a TRIM code
+   through B-sources flips the level shifters' latches and steps gmin at every code (64 codes
+   took 207 s). Nodesets from a solved point cut a point by a third only, and nodesets on the
+   core alone made it slower. Fix: fewer points, not cheaper ones. The trim bench now starts its
+   search at the TRIM that the nominal step predicts and walks one code at a time until two
+   adjacent codes enclose the edge (two or three points in place of eight), reuses the searched
+   point when the trim chooses it, and takes the TRIM step's drift, a row of the nominal part
+   alone, only in the nominal run: about 24 s of processor time a run in place of 69 (trim sims
+   at tt, three seeds), the same TRIM and errors. The supply bench takes its slope from two
+   points at -40 and 125 C in place of a 34-point sweep whose ends it read: 15 s a run in place
+   of about 160.
+60. **The power bench took 20 minutes, over the 15 allowed a run.** Cause: sar_ctrl's routed gates
+   at transistor level need reltol 1e-4 (item 53), and every CLK edge cuts the time step to
+   picoseconds. Fix: KLU, which halves a run (0.3 ms of the run took 177 s against 313 s), and the
+   first START at 60 us in place of 150 us: 10.4 minutes, 42.05 uA as before (power sim at tt).
+   The bench averages one whole conversion period, START to START, as its header says; a comment
+   that spoke of two periods is gone.
+61. **One product trim run took 12 minutes.** Cause: two conversions at every TRIM tried, and at
+   -40 and 125 C two at TRIM 32 for the error before trim, then a TRIM step and two more. Fix: one
+   conversion a TRIM read at 25 C, then two in a row at the TRIM chosen (the second shows that VTEMP
+   settled after the step), and at -40 and 125 C one conversion with the pins at the chosen TRIM from
+   power-up; KLU. The error before trim is the 25 C read at TRIM 32; the trim bench quotes it at
+   every temperature. Six or seven conversions in 3.3 to 4.1 minutes a run, the same TRIM and codes
+   (product_trim sims at tt, two seeds: TRIM 31 and 34, err_c 0.69 and 0.78 C). The CI rows now run
+   two seeds at each corner.
+62. **Without ng_nomodcheck the kit's model refuses nfet_g5v0d10v5 units of W 0.75 um L 8 um** (ZTC
+   sweep with the Python runner's own start-up file, which no longer sets it): "Fatal: Pclm =
+   -0.00835 is not positive" in bin 43 at some corners and temperatures. The sweep had solved
+   them with the negative coefficient. Fix: the runner raises a refusal of its own, the sweep
+   drops such sizes and counts them apart ("ZTC sweep of the Siatherm core", section 2: 24 refused),
+   and the table is regenerated (`make ztc`). The chosen size, M1 of W 0.60 um, is not refused and
+   stays the best row.
