@@ -44,7 +44,7 @@ LS = lvlshift, VCCD to VDDA. Ports, levels and budgets of every block: "Siatherm
 | VREFADC | analog in | 1.6 V converter reference from the chip; draws about 4 µA (two divider strings) |
 | CLK, RST_N | digital in | 32.768 kHz clock; active-low asynchronous reset |
 | START | digital in | a rising edge starts a conversion; any width from 20 ns and any CLK phase (captured and synchronised); edges during a conversion are ignored; one a millisecond is 1 kS/s |
-| D7..D0, EOC | digital out | the code, rising with temperature; EOC high for one CLK when it is new, 12-13 CLK after START (sar_ctrl testbench) |
+| D7..D0, EOC | digital out | the code, rising with temperature; EOC high for one CLK when it is new, 12-13 CLK after START (sar_ctrl testbench). Both change at one CLK rising edge: read D7..D0 at the next rising edge, where EOC falls, or at any time before the next conversion's EOC |
 | TRIM[5:0] | static in, VCCD | output offset, 0.5 °C a step, mid code 32 |
 | RSEL[2:0] | static in, VCCD | core resistor R = R0 (1 + 0.04 (RSEL - 4)), mid code 4 |
 | VTEMP | analog out | sensor output, rising with temperature |

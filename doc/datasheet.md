@@ -51,7 +51,7 @@ The macro's pins are listed below, in the order of the subcircuit siatherm (leve
 | RSEL[2:0] | static in, VCCD | core resistor R = R0 (1 + 0.04 (RSEL - 4)), mid code 4 |
 | TRIM[5:0] | static in, VCCD | output offset, about 0.5 °C a step, mid code 32 |
 | D7..D0 | digital out | the code, rising with temperature |
-| EOC | digital out | high for one CLK when the code is new |
+| EOC | digital out | high for one CLK when the code is new; D7..D0 change with its rise and are read at the CLK rising edge that ends it |
 | VTEMP | analog out | sensor voltage, rising with temperature |
 | VREF5, VREF18 | analog out | the ZTC voltages, at most 10 pF each and gate loads only |
 | IBOUT | analog out | a copy of I/4, into a node between 0.5 V and VDDA - 1 V |
@@ -121,7 +121,7 @@ listed below.
 | resolution | 8 bits, LSB = VREFADC / 256 = 6.25 mV, about 0.9 °C |
 | code | DOUT = floor(256 VTEMP / VREFADC), rising with temperature |
 | conversion time | 12 to 13 CLK from START to EOC, 366 to 397 µs |
-| sampling time | 2 CLK, 61 µs |
+| sampling time | at least 6 CLK, 183 µs, and the whole idle time between conversions |
 | sar_ctrl current from VCCD | 0.035 µA, in the supply current above (power bench of the flow's run) |
 | VREFADC current | about 4 µA, reported apart from the supply current |
 
@@ -182,17 +182,24 @@ START (edge 0). START is captured by a flop of its own and passed through two fl
 
 | CLK edge | what happens |
 |---|---|
-| 0 | SAMPLE rises (it is already high after a reset); the bottom plates track VTEMP |
+| 0 | the conversion starts; SAMPLE is already high and the bottom plates track VTEMP |
 | 1 | B takes 0x80, the first trial code, while SAMPLE holds the bit switches off |
 | 2 | SAMPLE falls; the trial of bit 7 starts with B already valid |
 | 2.5 to 9.5 | CMP_CLK rises at each CLK fall; sar_comp decides one bit a CLK, MSB first |
-| 10 | D7..D0 take the finished code and EOC rises |
+| 10 | D7..D0 take the finished code, EOC rises and SAMPLE rises |
 | 11 | EOC falls; the converter is idle |
+| 12 | B clears, a CLK after the bit switches opened |
 
-VTEMP is sampled for two CLK (61 µs) and a conversion takes 12 to 13 CLK from START to EOC, 366 to
-397 µs. START edges during a conversion are ignored; a START every 14 CLK or more converts each
-time. RST_N low clears every register at once and keeps SAMPLE high, so the array tracks VTEMP for
-as long as reset lasts.
+SAMPLE stays high while the converter is idle, so the array tracks VTEMP between conversions and
+its top plate never floats. A conversion samples VTEMP for at least six CLK (183 µs), from edge 10
+of the conversion before to edge 2, and for the whole idle time at a lower rate. A conversion takes
+12 to 13 CLK from START to EOC, 366 to 397 µs. START edges during a conversion are ignored; a START
+every 14 CLK or more converts each time. RST_N low clears every register at once and keeps SAMPLE
+high, so the array tracks VTEMP for as long as reset lasts.
+
+D7..D0 and EOC change together at CLK rising edge 10. A host clocked by CLK reads D7..D0 at the next
+rising edge, edge 11, where it also samples EOC high; D7..D0 then hold the code until edge 10 of
+the next conversion, so a host may also read them at any time after EOC falls.
 
 ## 8. Layout of the drawn core
 
