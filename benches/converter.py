@@ -12,7 +12,7 @@ every conversion's input lands on its target; the figures use VTEMP as sampled a
 Modes:
   edges    bisection of six code edges, all in each transient, seven transients in sequence
   codes    five inputs at code centres in one transient (the mismatch row's run)
-  guard    the first trial at 1.41 V, then a reset while B holds 0xE3: TOP and thin devices
+  guard    TOP and thin devices over starts, a reset in the trials, idle and SAMPLE's rise
 """
 import os
 import re
@@ -31,6 +31,11 @@ EDGE_SPAN = 2.0
 CENTRE_CODES = (34, 104, 216, 128, 160)
 GUARD_VTEMP = 1.41
 GUARD_CODE = 0xE3
+GUARD_SECOND = 33
+GUARD_RESET = 12.3
+GUARD_RESET_CLKS = 4
+GUARD_THIRD = 19
+GUARD_TAIL = 15
 INTERCEPT = 3.444
 HOLD_VTEMP = 0.8
 
@@ -53,8 +58,17 @@ def vsb_target_pwl(targets):
     return " ".join(f"{t:.9g} {v:.6f}" for t, v in points)
 
 
-def deck_text(header, netlist, targets, t_stop, rst_pwl, saves, measures):
+def pulses_pwl(times, width=1e-6, edge=5e-9):
+    """PWL of 0-to-VCCD pulses starting at the given times."""
+    points = ["0 0"]
+    for t in times:
+        points += [f"{t:.9g} 0", f"{t + edge:.9g} {{vccd}}", f"{t + width:.9g} {{vccd}}", f"{t + width + edge:.9g} 0"]
+    return " ".join(points)
+
+
+def deck_text(header, netlist, targets, t_stop, rst_pwl, saves, measures, start_pwl=None, target_pwl=None):
     n = len(targets)
+    start = f"PWL({start_pwl})" if start_pwl else f"PULSE(0 {{vccd}} {T_START:.9g} 5n 5n 1u {PERIOD:.9g} {n})"
     return f"""* Siatherm converter bench
 .include {header}
 .include {netlist}
@@ -77,7 +91,7 @@ CINV inv 0 1p
 XOP3 vdda 0 vx vsb inv vtemp ib op3
 
 * ---- VSB from op3's intercept, held during reset ----
-VTARGET target 0 PWL({vsb_target_pwl(targets)})
+VTARGET target 0 PWL({target_pwl or vsb_target_pwl(targets)})
 BINTERCEPT icpt 0 V = v(vtemp) + 4*v(vsb)
 * during the hold VSB is fixed, VTEMP near mid-range, so the sample does not feed back into VSB
 * the switch opens before VSB leaves its hold value (else it samples VSB's step)
@@ -94,11 +108,12 @@ VCLKS clks 0 PULSE(0 {{vccd}} 5u 5n 5n {{0.5*tclk-5n}} {{tclk}})
 XCLK clks clk logic_pin
 VRSTS rsts 0 PWL({rst_pwl})
 XRST rsts rst_n logic_pin
-VSTARTS starts 0 PULSE(0 {{vccd}} {T_START:.9g} 5n 5n 1u {PERIOD:.9g} {n})
+VSTARTS starts 0 {start}
 XSTART starts start logic_pin
 
 XCONV vdda vccd 0 vrefadc vtemp vcm clk rst_n start d7 d6 d5 d4 d3 d2 d1 d0 eoc converter
-.ic v(xconv.xcmp.q)=0 v(xconv.xcmp.qb)={{vccd}}
+* the SR latch in a defined state; qb follows, at sar_comp's own rail
+.ic v(xconv.xcmp.q)=0
 
 .control
 save {' '.join(saves)}
@@ -216,24 +231,39 @@ def codes(header, netlist, rundir):
     print(f"code_error_lsb = {worst}")
 
 
+THIN = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$", re.I)
+
+
+def subckt_body(text, cell):
+    m = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        print(f"converter: no subcircuit {cell}", file=sys.stderr)
+        sys.exit(1)
+    return m.group(1).lower().split(), m.group(2)
+
+
 def thin_devices(netlist):
-    """(instance, [d, g, s, b] as vectors) of every thin MOS in sar_dac and sar_comp."""
+    """(instance, [d, g, s, b] as vectors) of every thin MOS, standard or low and high threshold,
+    in sar_dac and sar_comp, with their nets as the converter level wires them."""
     with open(netlist) as f:
-        text = re.sub(r"\n\+", " ", f.read())
-    ports = {"sar_dac": ("VCCD VSSA VREFADC VTL VCM SAMPLE B7 B6 B5 B4 B3 B2 B1 B0 TOP VCMS", "xdac"),
-             "sar_comp": ("VCCD VSSA VCMS TOP CMP_CLK CMP", "xcmp")}
-    outer = {"vccd": "vccd", "vssa": "0", "vrefadc": "vrefadc", "vtemp": "vtemp", "vcm": "vcm"}
+        cells = re.sub(r"\n\+", " ", f.read())
+    with open(os.path.join(ROOT, "levels", "siatherm.spice")) as f:
+        levels = re.sub(r"\n\+", " ", f.read())
+    conv_pins, conv_body = subckt_body(levels, "converter")
+    # the converter's pins as the bench's XCONV line names them; its own nets under xconv
+    deck = "vdda vccd 0 vrefadc vtemp vcm clk rst_n start d7 d6 d5 d4 d3 d2 d1 d0 eoc".split()
+    outer = dict(zip(conv_pins, deck))
     devices = []
-    for cell, (nets, inst) in ports.items():
-        m = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
-        if not m:
-            print(f"converter: no subcircuit {cell} in the netlist", file=sys.stderr)
+    for cell, inst in (("sar_dac", "xdac"), ("sar_comp", "xcmp")):
+        line = re.search(rf"^{inst}\s+(.*)\s+{cell}\s*$", conv_body, re.M | re.I)
+        if not line:
+            print(f"converter: no instance {inst} of {cell} in the converter level", file=sys.stderr)
             sys.exit(1)
-        pins = [p.lower() for p in m.group(1).split()]
-        parent = dict(zip(pins, [n.lower() for n in nets.split()]))
-        for line in m.group(2).splitlines():
-            tok = line.split()
-            if not tok or tok[0][0] not in "xXmM" or not re.search(r"_01v8\b", line):
+        pins, body = subckt_body(cells, cell)
+        parent = dict(zip(pins, line.group(1).lower().split()))
+        for row in body.splitlines():
+            tok = row.split()
+            if len(tok) < 6 or tok[0][0] not in "xXmM" or not THIN.match(tok[5]):
                 continue
             vec = []
             for node in (n.lower() for n in tok[1:5]):
@@ -243,29 +273,49 @@ def thin_devices(netlist):
                 else:
                     vec.append(f"xconv.{inst}.{node}")
             devices.append((f"{inst}.{tok[0].lower()}", vec))
+    if not devices:
+        print("converter: no thin device found in sar_dac or sar_comp", file=sys.stderr)
+        sys.exit(1)
     return devices
 
 
 def guard(header, netlist, rundir):
-    """R10 and R11: min(TOP) and the largest voltage across a thin device, per case."""
+    """TOP's lowest voltage and the largest voltage across a thin device, over one run of three
+    conversions: the first trial at 1.41 V, a 1 kS/s idle, a reset in the last trial of a
+    conversion near 0xE3, and a restart at 1.41 V, each conversion ending with SAMPLE's rise."""
+    # sar_ctrl's edge k of a conversion falls (2.6 + k) CLK after its START (START 1.4 CLK after
+    # a CLK edge, two synchroniser flops): the reset comes in the trial of bit 0, CMP_CLK high
+    start1 = T_START
+    start2 = start1 + GUARD_SECOND * TCLK
+    t_rst = start2 + GUARD_RESET * TCLK
+    t_rel = t_rst + GUARD_RESET_CLKS * TCLK
+    start3 = start2 + GUARD_THIRD * TCLK
+    t_stop = start3 + GUARD_TAIL * TCLK
     code_vtemp = (GUARD_CODE + 0.5) * LSB
-    # the third START comes during the reset and is ignored; the fourth converts
-    targets = [GUARD_VTEMP, code_vtemp, GUARD_VTEMP, GUARD_VTEMP]
-    n = 3
-    # reset just after the second EOC falls, B holding the code, for 4 CLK
-    t_rst = T_START + PERIOD + 13.8 * TCLK
-    t_rel = t_rst + 4 * TCLK
+    # each target set while the array tracks, well before the next sample ends
+    target = (f"0 {GUARD_VTEMP:.6f} {start1 + 13 * TCLK:.9g} {GUARD_VTEMP:.6f} {start1 + 13 * TCLK + 1e-6:.9g} "
+              f"{code_vtemp:.6f} {t_rel:.9g} {code_vtemp:.6f} {t_rel + 1e-6:.9g} {GUARD_VTEMP:.6f}")
     rst = f"0 0 20u 0 20.005u {{vccd}} {t_rst:.9g} {{vccd}} {t_rst + 5e-9:.9g} 0 {t_rel:.9g} 0 {t_rel + 5e-9:.9g} {{vccd}}"
-    t_stop = T_START + len(targets) * PERIOD
     devices = thin_devices(netlist)
     nodes = sorted({v for _, vec in devices for v in vec if v != "0"})
     saves = ["v(vccd)", "v(vtemp)", "v(xconv.sample)", "v(eoc)", "v(xconv.top)"] + [f"v(d{i})" for i in range(8)]
+    saves += [f"v(xconv.b{i})" for i in range(8)]
     saves += [f"v({v})" for v in nodes if f"v({v})" not in saves]
-    # the trials' start: both SAMPLE falls with 5 us after; the reset: its whole length and 5 us
-    lines = [conversion_measures(n),
+    bits = " + ".join(f"{1 << i}*(v(xconv.b{i}) gt vh)" for i in range(8))
+    lines = ["meas tran dout1 find code when v(eoc)=$&vh fall=1",
+             "meas tran dout3 find code when v(eoc)=$&vh fall=2",
              "meas tran tf1 when v(xconv.sample)=$&vh fall=1",
-             "meas tran tf2 when v(xconv.sample)=$&vh fall=2",
-             f"let wstart = ((time ge tf1-1u) & (time le tf1+5u)) | ((time ge tf2-1u) & (time le tf2+5u))",
+             "meas tran tf3 when v(xconv.sample)=$&vh fall=3",
+             "meas tran vs1 find v(vtemp) at=tf1",
+             "meas tran vs3 find v(vtemp) at=tf3",
+             'echo "RESULT 1 $&dout1 $&vs1"',
+             'echo "RESULT 2 $&dout3 $&vs3"',
+             f"let bcode = {bits}",
+             f"meas tran breset find bcode at={t_rst - 0.1e-6:.9g}",
+             f"meas tran sreset find v(xconv.sample) at={t_rst - 0.1e-6:.9g}",
+             'echo "RESETCASE $&breset $&sreset"',
+             # the trials' starts: both SAMPLE falls with 5 us after; the reset: its whole length and 5 us
+             "let wstart = ((time ge tf1-1u) & (time le tf1+5u)) | ((time ge tf3-1u) & (time le tf3+5u))",
              f"let wreset = (time ge {t_rst - 1e-6:.9g}) & (time le {t_rel + 5e-6:.9g})",
              "let top_start = vecmin(v(xconv.top) + 10*(1 - wstart))",
              "let top_reset = vecmin(v(xconv.top) + 10*(1 - wreset))",
@@ -282,24 +332,34 @@ def guard(header, netlist, rundir):
                 pairs.setdefault(tuple(sorted((a, c))), name)
     for i, ((a, c), name) in enumerate(pairs.items()):
         lines += [f"let dv = abs({volt(a)} - {volt(c)})",
-                  f"let m1 = vecmax(dv*wstart)",
-                  f"let m2 = vecmax(dv*wreset)",
-                  f"let m3 = vecmax(dv)",
-                  f'echo "PAIR {i} {name} $&m1 $&m2 $&m3"']
-    text = deck_text(header, netlist, targets, t_stop, rst, saves, "\n".join(lines))
+                  "let m1 = vecmax(dv*wstart)",
+                  "let m2 = vecmax(dv*wreset)",
+                  "let m3 = vecmax(dv)",
+                  "let at3 = vecmax(time*(dv ge m3))",
+                  f'echo "PAIR {i} {name} $&m1 $&m2 $&m3 $&at3"']
+    text = deck_text(header, netlist, [GUARD_VTEMP, code_vtemp, GUARD_VTEMP], t_stop, rst, saves, "\n".join(lines),
+                     start_pwl=pulses_pwl([start1, start2, start3]), target_pwl=target)
     out = run_deck("guard", text, rundir)
-    results = conversions(out, n)
+    results = conversions(out, 2)
+    m = re.search(r"^RESETCASE (\S+) (\S+)", out, re.M)
+    b_reset, s_reset = int(round(float(m.group(1)))), float(m.group(2))
+    # the case exists only if the reset finds a trial under way: SAMPLE low, B in its last trial
+    if s_reset > 0.5 * float(os.environ.get("SIGNOFF_VCCD", "1.8")) or (b_reset & 0xE1) != 0xE1:
+        print(f"converter: the reset found B = 0x{b_reset:02X}, SAMPLE {s_reset:.2f} V, not a trial near 0x{GUARD_CODE:02X}",
+              file=sys.stderr)
+        sys.exit(1)
     m = re.search(r"^TOP (\S+) (\S+) (\S+)", out, re.M)
     top = [float(x) for x in m.groups()]
-    worst = [(0.0, ""), (0.0, ""), (0.0, "")]
-    for p in re.finditer(r"^PAIR \d+ (\S+) (\S+) (\S+) (\S+)", out, re.M):
+    worst = [(0.0, "", 0.0), (0.0, "", 0.0), (0.0, "", 0.0)]
+    for p in re.finditer(r"^PAIR \d+ (\S+) (\S+) (\S+) (\S+) (\S+)", out, re.M):
         for j in range(3):
             v = float(p.group(2 + j))
             if v > worst[j][0]:
-                worst[j] = (v, p.group(1))
-    for k, (code, vs) in enumerate(results, 1):
+                worst[j] = (v, p.group(1), float(p.group(5)))
+    for k, (code, vs) in zip((1, 3), results):
         print(f"guard_code{k} = {code}")
         print(f"guard_vtemp{k}_v = {vs:.5f}")
+    print(f"guard_reset_b = {b_reset}")
     print(f"top_min_start_v = {top[0]:.4f}")
     print(f"top_min_reset_v = {top[1]:.4f}")
     print(f"top_min_v = {top[2]:.4f}")
@@ -307,7 +367,7 @@ def guard(header, netlist, rundir):
     print(f"thin_max_reset_v = {worst[1][0]:.4f}")
     print(f"thin_max_v = {worst[2][0]:.4f}")
     print(f"converter: largest thin-device voltages at {worst[0][1]} (start), {worst[1][1]} (reset), "
-          f"{worst[2][1]} (whole run)")
+          f"{worst[2][1]} (whole run, at {1e6 * worst[2][2]:.2f} us)")
 
 
 def main():
