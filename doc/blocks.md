@@ -46,10 +46,35 @@ The converter's blocks are listed below; levels/siatherm.spice joins them in the
 |---|---|---|---|
 | sar_limiter | VDDA VCCD VSSA IN OUT | IN = VTEMP; OUT = VTL, the thin side, never above VCCD, cut off while VCCD is off | 1 uA |
 | sar_dac | VCCD VSSD VREFADC VIN VCM SAMPLE B7..B0 TOP VCMS | SAMPLE high: bottom plates on VIN, TOP and VCMS on VCM. SAMPLE low: bottom plate i on VREFADC when Bi is high, else on VSSD through a soft ground. VCMS holds on 256 of the array's own units. VREFADC reaches the bit switches only once VCCD passes 1.20-1.36 V | 2 uA |
-| sar_comp | VCCD VSSD INP INN CLK OUT | INP = VCMS, INN = TOP; on CLK rising OUT goes high when INP > INN and holds | 2 uA |
+| sar_comp | VCCD VSSD INP INN CLK OUT | INP = VCMS, INN = TOP; on CLK rising OUT goes high when INP > INN and holds; OUT swings 0 to VCCD; the latch runs on an internal rail VR (section 5.1) | 0.03-0.12 uA at 1 kS/s |
 | sar_ctrl (rtl/, SystemVerilog, under d_cosim in the chain) | CLK RST_N START CMP, SAMPLE CMP_CLK B[7:0] DOUT[7:0] EOC | B takes 0x80 one CLK before SAMPLE falls; eight trials; reset holds SAMPLE high so that the array tracks | 3 uA at 32.768 kHz |
 
 The code is DOUT = floor(256 x VTEMP / VREFADC), rising with temperature; one LSB is 6.25 mV.
+
+### 5.1 sar_comp
+
+sar_comp is a StrongARM latch with a 320 um2 NMOS input pair, a NAND SR latch and an output
+inverter. CLK low resets the latch with no static current and the SR latch holds the last
+decision; CLK rising starts a decision, and OUT follows within a microsecond.
+
+Every switching node sits on VR, an internal rail one low-threshold follower below VCCD. At
+ff_hot, where VCCD is itself 1.98 V, the charge kicks of the latch then stay under the rail of
+the thin devices. CLK enters and OUT leaves through thick-oxide inverters, so the pins keep VCCD
+levels; only the follower sees VCCD across its thin oxide, gate to body. The bleed that holds VR
+down costs 38 nA at ff_hot and nothing measurable cold.
+
+The comparator's figures at each corner are listed below, from the sar_comp bench (offset over
+the 20 mismatch seeds at tt) and, for the largest thin-device voltage, from the converter's
+guard run.
+
+| figure | tt | ss_cold | ff_hot | bound |
+|---|---|---|---|---|
+| VR at rest | 1.425 V | 1.232 V | 1.599 V | |
+| offset sigma, 20 seeds | 0.213 mV | | | 0.5 mV |
+| 1 mV resolved, CLK to OUT | 244 ns | 534 ns | 219 ns | 7600 ns |
+| input noise, rms | 0.0051 LSB | 0.0039 LSB | 0.0070 LSB | 0.2 LSB |
+| mean VCCD current, 8 decisions a ms | 0.044 uA | 0.032 uA | 0.117 uA | about 2 uA |
+| largest voltage on a thin device but the follower | 1.49 V | 1.33 V | 1.68 V | 1.98 V |
 
 ## 6. Analog pins
 

@@ -300,3 +300,87 @@ ZTC sweep ("ZTC sweep of the Siatherm core", `make ztc`).
    converter_thin_in_reset judge. Not traced yet. In the same run's power bench, with sar_ctrl's
    routed gates at transistor level, EOC peaks at 1.947 V at tt (VCCD 1.8 V), an edge overshoot
    also not traced.
+
+## sar_comp on its own rail, and the converter's thin-oxide guard
+
+59. **sar_comp put 2.09-2.18 V across its thin devices at ff_hot** (item 58; converter_guard sim
+   at ff_hot, the deck rerun with every sar_comp node saved, and sar_comp alone at ff_hot with a
+   10 ns CLK edge and 8.8 pF on its inputs). Read in the waveforms, four causes:
+   - At 814 us, OUT at 2.09 V with q at 2.03 V and qn at -0.02 V is mostly numerical: the SR
+     latch flips in tens of ps, the guard's 0.2 us step leaves ngspice steps of 0.3-0.7 ns there,
+     and the trapezoidal rule rings from one step to the next (q 1.844, 2.054, 1.926, 1.999,
+     1.973 V). With 10 ps steps q peaks at 1.982 V, but OUT still reaches 2.031 V: qn rises in
+     0.15 ns and the output inverter's Miller charge lifts OUT 51 mV over its rail.
+   - As the reset starts, the node that fell rises through its 2/1 reset switch and turns off
+     the winner's cross-coupled PMOS, whose channel charge (about 65 fC) lands on the winner's
+     output, held only by the other reset switch: on or op at 2.12 V.
+   - As CLK rises, the input pair's channel charge lifts x1/x2 to 2.06 V, and the reset
+     switches' gate charge lifts on/op by 38 mV; tail dips to -33 mV under M0's gate at VCCD.
+   - VCCD itself is 1.98 V there, so any node held at VCCD that takes an upward kick, even an
+     inverter's bump of 0.1 mV, misses the 1.98 V bound.
+   Fix: every switching node of sar_comp sits on an internal rail VR, a low-threshold follower
+   from VCCD with a bleed of three stacked diodes and 2 pF: VR 1.60 / 1.42 / 1.23 V at ff_hot /
+   tt / ss_cold at rest. CLK enters through a thick inverter and OUT leaves through one on VCCD
+   (a thin input inverter saw CLK at 1.98 V over its output dipping 0.5 mV below ground as VR
+   moved, 1.9805 V; OUT on VR broke the chain bench, which reads CMP against VCCD). Over the whole
+   guard run at ff_hot sar_comp's largest is now 1.68 V (x1's capacitor after CLK rises); only
+   the follower sees VCCD itself, 1.98 V gate to body (converter_guard sim at ff_hot).
+60. **On VR, sar_comp did not reset at ss_cold.** Cause: VR sags to 1.0-1.1 V while converting
+   at ss_cold (the follower runs near its threshold), and a standard thin PMOS has a threshold
+   near 0.9 V at ss, -40 C: after 15 us of reset on stood at 0.93 V and x1 at 0.54 V, and the
+   next decision went wrong (sar_comp alone at ss_cold). Low-threshold PMOS throughout fixed it but
+   drew 3.0 uA at rest at ff_hot through the logic's leakage. Fix: low threshold only in the six
+   latch PMOS (reset switches and cross-coupled pair): 42 nA at rest at ff_hot, 1 mV resolved in
+   219-534 ns at every corner (sar_comp sims).
+61. **A resolution run with 0.1 us steps decided +1 mV the wrong way** (sar_comp sim at tt, the
+   1 ms run at `tran 0.1u`). Cause: the trapezoidal steps cross the integration phase, whose
+   outcome rests on a 1 mV difference. Fix: 10 ns steps, with which 2 ns, 10 ns and 50 ns steps
+   agree (decided right, 239-249 ns). The converter benches run at `tran 0.2u`: their codes at
+   code centres come out right, but a decision within a few mV of an edge may be numerical.
+62. **sar_comp's bench cost about 27 core-minutes in CI.** Cause: every run, the offset row's 20
+   mismatch samples too, ran a 604 us ramp at 10 ns, an 80 us resolution run at 1 ns and a 1 ms
+   current run at 10 ns. Fix: the offset is a bisection of eleven single decisions from a fresh
+   reset over -3 to +3 mV (3 uV); a mismatch sample (MC_MM_SWITCH = 1) runs that alone, about 2 s;
+   the plain run at each corner adds the noise analysis and one 1 ms run at 10 ns for resolution
+   and current, about 30 s. All 23 runs take 2 min 20 s of CPU (sar_comp sim at every corner, 20
+   samples); offset sigma 0.213 mV at tt over the same 20 seeds.
+63. **The guard's reset case went stale with the new sar_ctrl, and its device list skipped every
+   low-threshold thin device.** Causes: B no longer holds a code under a floating top plate after
+   EOC, so a reset after the second EOC found nothing to test; and the thin devices were matched as
+   `_01v8\b`, which excludes `_01v8_lvt` (sar_dac's top-plate switches and detector PMOS). Fix: the
+   guard runs one transient of about 2.1 ms: a conversion at 1.41 V, a 1 kS/s idle of 20 CLK, a
+   conversion near 0xE3 reset for 4 CLK in the trial of bit 0 (CMP_CLK high, B holding 0xE3, so
+   SAMPLE rises at once over a trial code), and a restart at 1.41 V; two conversions end with
+   SAMPLE's rise. The bench fails unless the reset finds SAMPLE low and B in its last trial, and
+   reads sar_dac's and sar_comp's pins from the converter level. thin_max_v gets its own row,
+   converter_thin_whole_run, and top_min_v converter_top_whole_run. A run takes 38-45 s. At
+   ff_hot the figures are 1.9985 V as the trials start, 2.0201 V in reset and 2.0219 V over the
+   run, all in sar_dac; tt and ss_cold stay under 1.89 V (converter_guard sims at each corner).
+   The events left in sar_dac, read at ff_hot, for its new cut:
+   - In a trial that grounds bit 4, bot4 falls to -42 mV while sdbb and ng4 sit at VCCD: XSP4
+     and XGN4 see 2.022 V gate to drain (340.7, 1347.8 and 1927.6 us); pg4 against bot4 at
+     -30 mV gives 2.010 V on XRP4.
+   - As SAMPLE rises, after a conversion or on the reset, ng3 and ng4 rise to 2.016-2.020 V
+     (XGN3 and XGN4, gate to body): the transmission gates from bb float for an instant between
+     ren falling and XND pulling.
+   - As B clears, a CLK after SAMPLE rises, bb7 rises to 2.007 V while ren sits at -2 mV (XNT7N
+     2.009 V); pg3 and ng3 dip to -12 mV under ren at 1.99 V in a trial (XPT3N, XNT3N 2.003 V).
+   - About 20 ns after SAMPLE falls, renb overshoots to 1.9985 V (XR3N, XSR1N); pg7 dips to
+     -10 mV under VCCD (XPU7 1.990 V).
+   A proposed fix, the one that worked here: the switch drivers on a rail below VCCD, or
+   thick-oxide devices wherever a node swings against a gate or drain held at VCCD (the bit
+   switches and their drivers), and pull devices that take over before the transmission gates
+   let go.
+64. **ngspice's model checks** (signoff's start-up file with ng_nomodcheck taken out, through
+   SPICE_USERINIT_DIR; sar_comp's plain decks at tt, ss_cold and ff_hot, one mismatch sample, and
+   the guard deck at each corner). No device was refused and every figure came out the same.
+   sar_comp's first cut on VR drew "Eta0 is negative" for its L = 0.15 um NMOS at ss_cold and
+   ff_hot (the kit's bins 40 and 48) and for a 0.5 um low-threshold follower at ff_hot; with
+   logic NMOS at L = 0.25 um and the follower at L = 0.6 um it draws no warning. sar_dac draws
+   the same Eta0 warning at ff_hot and ss_cold on its 49 NMOS of W 0.42 um L 0.15 um (bin 48:
+   XBI0N-7N, XPT0N-7N, XNT0N-7N, XND0-7, XSN0-4, XSND, XGN0-4, XGND, XI1N, XI2N, XD4N, XR1N,
+   XR2N), at ff_hot also on its seven of W 0.84 um (bin 40: XI3N, XI4N, XR3N, XSR1N, XSN5-7) and
+   on XGN5-7 (bin 24). At ss_cold the check also rewrites a model: "A2 = 1.00128 is larger than
+   1. A2 is set to 1 and A1 is set to 0" on XDI1P and XDI2P (PMOS bin 44, W 0.42 um L 1 um, the
+   detector's inverters), which ng_nomodcheck leaves at 1.00128; the guard's codes and TOP came
+   out the same either way.
