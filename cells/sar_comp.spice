@@ -27,7 +27,7 @@
 
 * ---- internal rail VR ----
 * low-threshold follower, gate on VCCD: VR = VCCD - Vgs, about 0.38 V down at ff_hot and
-* 0.39 V at ss_cold; it sources the reset charge (about 6 pC a decision) in tens of ns
+* 0.39 V at ss_cold; it sources the reset charge (5-10 pC a decision) in tens of ns
 XF VCCD VCCD vr VSSD sky130_fd_pr__nfet_01v8_lvt L=0.6 W=20 nf=4 ad=2.9 as=3.63 pd=21.2 ps=26.5
 * bleed, three stacked diodes: 38 nA at ff_hot, 1 nA at tt, 12 pA at ss_cold. It holds VR a
 * threshold down where leakage would float it to VCCD, and costs nothing cold
