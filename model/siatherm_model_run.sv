@@ -6,7 +6,8 @@
 //   temperature_c  vdda_v  vrefadc_v  trim  rsel
 // The pins take a line's values just after the previous conversion's EOC falls. Each conversion
 // prints "conversion N TEMP VTEMP CODE". With +levels, the edge of every code, the held VTEMP at
-// which its trial decision flips, is printed first, "level CODE VOLTS", at the first line's VREFADC.
+// which its trial decision flips, is printed first, "level CODE VOLTS", at the first line's VREFADC
+// and temperature.
 
 `timescale 1ns / 1ps
 
@@ -45,7 +46,7 @@ module siatherm_model_run;
       TEMP = temp; VDDA = vdda; VREFADC = vrefadc; TRIM = trim; RSEL = rsel;
       if (n == 0 && $test$plusargs("levels"))
         for (int k = 1; k < 256; k++)
-          $display("level %0d %.9e", k, dut.edge_of(k[7:0], VREFADC));
+          $display("level %0d %.9e", k, dut.edge_of(k[7:0], VREFADC, TEMP));
       n++;
 
       // START at its next slot, 1 kS/s

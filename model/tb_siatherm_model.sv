@@ -9,8 +9,8 @@
 // Cases:
 //   points   -40, 25 and 125 C at TRIM 32, RSEL 4, VDDA 3.3 V
 //   edges    every code edge inside -40..125 C: the temperature where VTEMP meets the code's
-//            edge, by bisection of vtemp_of; a conversion just below it gives a lower
-//            code and one just above gives the code itself
+//            edge at that temperature, by bisection of vtemp_of; a conversion just below it
+//            gives a lower code and one just above gives the code itself
 // Every conversion's code must equal the reference, with no X or Z on D, EOC or VTEMP.
 // Prints "N passed, N failed", "cases = N" and "failures = N"; exits non-zero on any failure.
 
@@ -23,6 +23,7 @@ module tb_siatherm_model;
   localparam real START_WIDTH = 1.0e3;            // ns
   localparam real TEMP_LOW    = -40.0;            // C
   localparam real TEMP_HIGH   = 125.0;            // C
+  localparam real TEMP_ROOM   = 25.0;             // C
   localparam real VREF        = 1.6;              // V
   localparam real VDDA_TYP    = 3.3;              // V
   localparam real EDGE_MARGIN = 0.01 * VREF / 256.0;  // V, a hundredth of an LSB each side
@@ -45,7 +46,7 @@ module tb_siatherm_model;
     code = 8'h00;
     for (int j = 7; j >= 0; j--) begin
       trial = code | (8'h01 << j);
-      if (v > dut.trial_level(trial, VREFADC, v)) code = trial;
+      if (v > dut.trial_level(trial, VREFADC, v, TEMP)) code = trial;
     end
     return code;
   endfunction
@@ -138,9 +139,14 @@ module tb_siatherm_model;
     if (!(v_high > v_low)) err("VTEMP does not rise from -40 to 125 C");
     edges = 0;
     for (int k = 1; k < 256; k++) begin
-      level = dut.edge_of(k[7:0], VREFADC);
+      // the edge moves with temperature: a few rounds find the temperature that meets its own edge
+      t_edge = TEMP_ROOM;
+      for (int round = 0; round < 4; round++) begin
+        level  = dut.edge_of(k[7:0], VREFADC, t_edge);
+        t_edge = temp_at(level);
+      end
+      level = dut.edge_of(k[7:0], VREFADC, t_edge);
       if (level - EDGE_MARGIN <= v_low || level + EDGE_MARGIN >= v_high) continue;
-      t_edge  = temp_at(level);
       t_below = temp_at(level - EDGE_MARGIN);
       t_above = temp_at(level + EDGE_MARGIN);
       convert(t_below, below);

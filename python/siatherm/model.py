@@ -21,20 +21,28 @@ TEMP_REFERENCE   = 25.0  # C
 VDDA_REFERENCE   = 3.3   # V
 OFFSET_REFERENCE = 0.8   # V, held VTEMP
 
-# name, unit, meaning: the parameter file's lines, in this order
-PARAMETERS = (
+# name, unit, meaning: the parameter file's lines, in this order. The converter's parameters are
+# given at three temperatures, each name with the temperature's suffix.
+FRONT_END = (
     ("vtemp_25",           "V",    "VTEMP at 25 C, VDDA 3.3 V, TRIM 32, RSEL 4"),
     ("slope",              "V/C",  "VTEMP's slope at 25 C"),
     ("curvature",          "V/C2", "VTEMP's second-order term about 25 C"),
+    ("cubic",              "V/C3", "VTEMP's third-order term about 25 C"),
     ("trim_step",          "V",    "VTEMP per TRIM code at 25 C"),
     ("trim_drift",         "1/C",  "relative change of the TRIM step per C"),
     ("rsel_step",          "V",    "VTEMP per RSEL code at 25 C, RSEL 3 to 5"),
     ("supply_coefficient", "V/V",  "VTEMP per volt of VDDA at 25 C, 3.0 to 3.6 V"),
-    ("array_gain",         "V/V",  "TOP's move per volt of sampled VTEMP, near VCM"),
-    ("top_pedestal",       "V",    "TOP - VCMS after sampling 0 V, code 0"),
-    ("comparator_offset",  "V",    "INP - INN at which sar_comp flips in the converter, held VTEMP 0.8 V"),
+)
+CONVERTER = (
+    ("array_gain",              "V/V", "TOP's move per volt of sampled VTEMP, near VCM"),
+    ("top_pedestal",            "V",   "TOP - VCMS after sampling 0 V, code 0"),
+    ("comparator_offset",       "V",   "INP - INN at which sar_comp flips in the converter, held VTEMP 0.8 V"),
     ("comparator_offset_slope", "V/V", "change of that offset per volt of held VTEMP"),
+    ("kept_trial_shift",        "V",   "TOP - VCMS shift for each earlier trial that kept its bit"),
 ) + tuple((f"weight_{i}", "1", f"bit {i}'s share of VREFADC in the trial level") for i in range(8))
+TEMPERATURES = (("cold", -40.0), ("room", 25.0), ("hot", 125.0))   # suffix, C
+PARAMETERS = FRONT_END + tuple((f"{name}_{suffix}", unit, f"{meaning}, at {temp:g} C")
+                               for suffix, temp in TEMPERATURES for name, unit, meaning in CONVERTER)
 
 SOURCES = {
     "model": os.path.join(ROOT, "model", "siatherm_model.sv"),
@@ -46,6 +54,55 @@ SOURCES = {
 
 class ModelError(RuntimeError):
     """A parameter file, a fit or a model run that can't give what is asked of it."""
+
+
+# ---- bench runs -------------------------------------------------------------
+
+# signoff's own start-up file, for the decks that a command bench runs itself
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or a figure that is missing."""
+
+
+def write_spiceinit(rundir):
+    with open(os.path.join(rundir, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT.format(root=ROOT))
+
+
+def run_ngspice(name, text, rundir):
+    """Run one deck in rundir; its output. A failed run raises BenchError."""
+    path = os.path.join(rundir, f"{name}.sp")
+    with open(path, "w") as f:
+        f.write(text)
+    p = subprocess.run(["ngspice", "-b", path], cwd=rundir, capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    with open(os.path.join(rundir, f"{name}.log"), "w") as f:
+        f.write(out)
+    if p.returncode != 0 or re.search(r"^Error|fatal|ERROR|singular matrix|Timestep too small", out, re.M | re.I):
+        raise BenchError(f"the simulation {name} failed (exit {p.returncode}); see {name}.log")
+    return out
+
+
+def printed(out, name, count=1):
+    """The numbers a deck echoed as "name = numbers"."""
+    m = re.search(rf"^{re.escape(name)} = (.+)$", out, re.M)
+    if not m:
+        raise BenchError(f"the deck printed no {name}")
+    try:
+        values = [float(x) for x in m.group(1).split()]
+    except ValueError as e:
+        raise BenchError(f"{name} is not a number: {m.group(1)!r}") from e
+    if len(values) != count:
+        raise BenchError(f"{name} has {len(values)} values, {count} expected")
+    return values if count > 1 else values[0]
 
 
 # ---- parameter file --------------------------------------------------------
@@ -61,9 +118,9 @@ def write_params(path, values, comments):
     with open(path, "w") as f:
         for c in comments:
             f.write(f"# {c}\n")
-        f.write(f"# {'name':<22} {'value':>17}  {'unit':<5} meaning\n")
+        f.write(f"# {'name':<28} {'value':>17}  {'unit':<5} meaning\n")
         for name, unit, meaning in PARAMETERS:
-            f.write(f"{name:<24} {values[name]:>17.9e}  {unit:<5} # {meaning}\n")
+            f.write(f"{name:<30} {values[name]:>17.9e}  {unit:<5} # {meaning}\n")
 
 
 def read_params(path):
@@ -91,15 +148,17 @@ def read_params(path):
 # ---- fits -----------------------------------------------------------------
 
 def fit_transfer(t, v):
-    """(vtemp_25, slope, curvature, largest residual in V) of VTEMP(T), second order about 25 C."""
+    """(vtemp_25, slope, curvature, cubic, largest residual in V) of VTEMP(T), third order about
+    25 C."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or len(t) < 5 or not np.all(np.isfinite(v)):
+    if t.shape != v.shape or len(t) < 6 or not np.all(np.isfinite(v)):
         raise ModelError(f"the transfer has {len(t)} points or a value that is not finite")
     dt = t - TEMP_REFERENCE
-    curvature, slope, v25 = np.polyfit(dt, v, 2)
-    residual = float(np.max(np.abs(v - np.polyval((curvature, slope, v25), dt))))
-    return float(v25), float(slope), float(curvature), residual
+    coefficients = np.polyfit(dt, v, 3)
+    residual = float(np.max(np.abs(v - np.polyval(coefficients, dt))))
+    cubic, curvature, slope, v25 = (float(c) for c in coefficients)
+    return v25, slope, curvature, cubic, residual
 
 
 def fit_trim_step(t, v_low, v_high, codes=63):
@@ -159,38 +218,131 @@ def convert(image, params_path, conversions, workdir, levels=False):
 
 # ---- the committed parameter file -----------------------------------------
 
+CORNERS   = ("tt", "ss_cold", "ff_hot")
 PARAMS_TT = os.path.join(ROOT, "model", "params-tt.txt")
 CONFIG    = os.path.join(ROOT, "signoff", "siatherm.toml")
 BUILD     = os.path.join(ROOT, "build", "model")
 
 
-def chain_runs(out, samples=0, schematic=False):
-    """Run the chain bench at tt, 25 C through signoff; the run folders' parameter files."""
-    cmd = ["signoff", "sim", CONFIG, "chain", "--corner", "tt", "--at", "temp=25", "--out", out, "-j", "2"]
+def params_path(corner):
+    """The committed parameter file of a corner."""
+    return os.path.join(ROOT, "model", f"params-{corner}.txt")
+
+
+def printed_figures(text):
+    """{name: value} of every "name = number" line."""
+    figures = {}
+    for m in re.finditer(r"^([A-Za-z_]\w*) = (\S+)\s*$", text, re.M):
+        try:
+            figures[m.group(1)] = float(m.group(2))
+        except ValueError:
+            pass
+    return figures
+
+
+def bench_runs(bench, corner, out, temps=(), samples=0, schematic=False):
+    """[{figure: value}] of each run of one bench through signoff sim, in the run folders' order,
+    read from the logs that signoff keeps of the runs."""
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out, "-j", "2"]
+    if temps:
+        cmd += ["--at", "temp=" + ",".join(f"{t:g}" for t in temps)]
     if samples:
         cmd += ["--samples", str(samples)]
     if schematic:
         cmd.append("--schematic")
-    p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    print(p.stdout + p.stderr)
-    runs = "*_sample_*" if samples else "*"
-    found = sorted(glob.glob(os.path.join(out, "spec", "chain", runs, "model-params.txt")))
-    if p.returncode != 0 or not found or (samples and len(found) != samples):
-        raise ModelError(f"the chain bench gave {len(found)} parameter files (exit {p.returncode})")
-    return found
-
-
-def generate_params(path, schematic=False):
-    """model/params-tt.txt from a fresh chain run at tt, 25 C."""
-    out = os.path.join(BUILD, "params")
     shutil.rmtree(out, ignore_errors=True)
-    found = chain_runs(out, schematic=schematic)
-    values = read_params(found[0])
-    netlist = "schematics of every block" if schematic else "the sign-off netlist (drawn blocks extracted)"
-    write_params(path, values, [
-        "Siatherm model parameters at the typical corner, measured by the chain bench at 25 C on",
-        f"{netlist}. Generated by `make model-params{' MODEL_NETLIST=--schematic' if schematic else ''}`",
-        f"(python3 -m siatherm.model params{' --schematic' if schematic else ''} {os.path.relpath(path, ROOT)}); do not edit."])
+    print(" ".join(["signoff"] + cmd[1:]), flush=True)
+    p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise ModelError(f"{bench} at {corner} failed (exit {p.returncode}):\n{(p.stdout + p.stderr)[-3000:]}")
+    runs = sorted(glob.glob(os.path.join(out, "spec", bench, "*_sample_*" if samples else "*")))
+    expected = max(len(temps), 1) * max(samples, 1)
+    if len(runs) != expected:
+        raise ModelError(f"{bench} at {corner} left {len(runs)} run folders in {out}, {expected} expected")
+    figures = []
+    for run in runs:
+        log = next((os.path.join(run, n) for n in ("command.log", "run.log")
+                    if os.path.exists(os.path.join(run, n))), None)
+        if log is None:
+            raise ModelError(f"{run} holds no log of the bench's output")
+        with open(log) as f:
+            figures.append(printed_figures(f.read()))
+    return figures
+
+
+def need(figures, names, where):
+    missing = [n for n in names if n not in figures]
+    if missing:
+        raise ModelError(f"{where} printed no {', '.join(missing)}")
+    return [figures[n] for n in names]
+
+
+def front_end_values(figures):
+    """The front end's parameters and the cubic fit's largest residual in V, from model_afe's
+    figures."""
+    first, step, points = need(figures, ["sweep_from_c", "sweep_step_c", "sweep_points"], "model_afe")
+    temps = first + step * np.arange(int(points))
+    sweep = need(figures, [f"sweep_v{k}" for k in range(int(points))], "model_afe")
+    v25, slope, curvature, cubic, residual = fit_transfer(temps, sweep)
+    low = need(figures, ["trim0_m40_v", "trim0_125_v"], "model_afe")
+    high = need(figures, ["trim63_m40_v", "trim63_125_v"], "model_afe")
+    step_25, drift = fit_trim_step((-40.0, 125.0), low, high)
+    rsel3, rsel5, vdda30, vdda36, alive = need(figures, ["rsel3_v", "rsel5_v", "vdda30_v", "vdda36_v", "alive"],
+                                               "model_afe")
+    if alive != 1:
+        raise ModelError("the core was not alive in model_afe")
+    return {"vtemp_25": v25, "slope": slope, "curvature": curvature, "cubic": cubic,
+            "trim_step": step_25, "trim_drift": drift, "rsel_step": (rsel5 - rsel3) / 2,
+            "supply_coefficient": (vdda36 - vdda30) / 0.6}, residual
+
+
+def converter_values(figures, suffix):
+    """The converter's parameters at one temperature, from model_converter's figures."""
+    gain, pedestal, offset, slope, shift = need(
+        figures, ["array_gain", "top_pedestal_mv", "comparator_offset_mv", "comparator_offset_slope_mv_v",
+                  "kept_trial_shift_mv"], "model_converter")
+    weights = need(figures, [f"weight{i}_lsb" for i in range(8)], "model_converter")
+    values = {f"array_gain_{suffix}": gain, f"top_pedestal_{suffix}": pedestal * 1e-3,
+              f"comparator_offset_{suffix}": offset * 1e-3, f"comparator_offset_slope_{suffix}": slope * 1e-3,
+              f"kept_trial_shift_{suffix}": shift * 1e-3}
+    values.update({f"weight_{i}_{suffix}": w / 256 for i, w in enumerate(weights)})
+    return values
+
+
+def converter_by_temperature(runs):
+    """{suffix: values} from model_converter's runs at the three temperatures."""
+    by_temp = {}
+    for figures in runs:
+        (temp,) = need(figures, ["temp_c"], "model_converter")
+        by_temp[temp] = figures
+    values = {}
+    for suffix, temp in TEMPERATURES:
+        if temp not in by_temp:
+            raise ModelError(f"model_converter gave no run at {temp:g} C")
+        values.update(converter_values(by_temp[temp], suffix))
+    return values
+
+
+def generate_params(corners, schematic=False):
+    """model/params-CORNER.txt from the model's benches at each corner."""
+    netlist = "the schematics of every block" if schematic else "the sign-off netlist (drawn blocks extracted)"
+    option = " MODEL_NETLIST=--schematic" if schematic else ""
+    for corner in corners:
+        work = os.path.join(BUILD, "params", corner)
+        afe = bench_runs("model_afe", corner, os.path.join(work, "model_afe"), schematic=schematic)
+        values, residual = front_end_values(afe[0])
+        temps = [t for _, t in TEMPERATURES]
+        runs = bench_runs("model_converter", corner, os.path.join(work, "model_converter"), temps=temps,
+                          schematic=schematic)
+        values.update(converter_by_temperature(runs))
+        path = params_path(corner)
+        write_params(path, values, [
+            f"Siatherm model parameters at corner {corner}. Generated by `make model-params{option}`",
+            f"(python3 -m siatherm.model params{' --schematic' if schematic else ''} {corner}); do not edit.",
+            f"From `signoff sim signoff/siatherm.toml model_afe --corner {corner}` and",
+            f"`signoff sim signoff/siatherm.toml model_converter --corner {corner} --at temp=-40,25,125`",
+            f"on {netlist}. The front end's cubic fit leaves at most {residual * 1e3:.3f} mV."])
+        print(f"model: wrote {os.path.relpath(path, ROOT)}", flush=True)
 
 
 # ---- records ---------------------------------------------------------------
@@ -293,13 +445,20 @@ def record_linearity(params, out):
               "its distance from the line through edges 1 and 255, both in LSB.", "",
               "## 2. Checks", ""] + _checks_table(checks)
     lines += ["", f"The largest DNL, either sign, is {abs(dnl[worst_dnl]):.3f} LSB, at code {worst_dnl + 1}.",
-              "", "## 3. Weights", "", "The array's weights in LSB, as measured by the chain bench:", "",
-              "| bit | weight (LSB) | error (LSB) |", "|---|---|---|"]
+              "", "## 3. Weights", "",
+              "The array's weights in LSB at each of the converter's temperatures, as the model's converter",
+              "bench measured them after their earlier trials; the edges above use the 25 C column:", "",
+              "| bit | -40 C (LSB) | 25 C (LSB) | 125 C (LSB) | error at 25 C (LSB) |", "|---|---|---|---|---|"]
     for i in range(7, -1, -1):
-        w = values[f"weight_{i}"] * 256
-        lines.append(f"| {i} | {w:.4f} | {w - (1 << i):+.4f} |")
-    lines += ["", f"Pedestal and offset over the gain: {(values['top_pedestal'] + values['comparator_offset']) / values['array_gain'] * 1e3:+.4f} mV "
-              f"at 0.8 V held, {values['comparator_offset_slope'] / values['array_gain'] * 1e3:+.3f} mV more per volt.", "",
+        w = [values[f"weight_{i}_{suffix}"] * 256 for suffix, _ in TEMPERATURES]
+        lines.append(f"| {i} | {w[0]:.4f} | {w[1]:.4f} | {w[2]:.4f} | {w[1] - (1 << i):+.4f} |")
+    lines += ["", "Pedestal and offset over the gain at 0.8 V held, and their change per volt held:", "",
+              "| temperature (C) | at 0.8 V (mV) | per volt (mV/V) |", "|---|---|---|"]
+    for suffix, temp in TEMPERATURES:
+        gain = values[f"array_gain_{suffix}"]
+        at = (values[f"top_pedestal_{suffix}"] + values[f"comparator_offset_{suffix}"]) / gain
+        lines.append(f"| {temp:g} | {at * 1e3:+.4f} | {values[f'comparator_offset_slope_{suffix}'] / gain * 1e3:+.3f} |")
+    lines += ["",
               "## 4. Edges", "", "Every code's DNL and INL:", "",
               "| code | edge (V) | DNL (LSB) | INL (LSB) | endpoint INL (LSB) |", "|---|---|---|---|---|"]
     for k in range(1, 256):
@@ -334,17 +493,41 @@ def trimmed_error(image, params_path, work, t_nom, v_nom, step_nom):
     return trim, {t: ex.temp_from_v(t_nom, v_nom, (code + 0.5) * LSB) - t for t, _, code in after}
 
 
+def sample_runs(out, samples, schematic):
+    """The model's benches at tt over mismatch samples: [{name: value}] a sample. The converter runs
+    at 25 C alone, and each sample's converter at -40 and 125 C moves from the typical one as at 25 C."""
+    afe = bench_runs("model_afe", "tt", os.path.join(out, "model_afe"), samples=samples, schematic=schematic)
+    converter = bench_runs("model_converter", "tt", os.path.join(out, "model_converter"), temps=(25.0,),
+                           samples=samples, schematic=schematic)
+    found = []
+    for front, back in zip(afe, converter):
+        values, _ = front_end_values(front)
+        room = converter_values(back, "room")
+        values.update(room)
+        values.update({name.replace("_room", f"_{suffix}"): value
+                       for name, value in room.items() for suffix, _ in TEMPERATURES if suffix != "room"})
+        found.append(values)
+    return found
+
+
 def record_parts(params, out, samples=SIGMA_SAMPLES, schematic=False, reuse_runs=False):
-    """Error after a one-point trim over PARTS model parts drawn from the chain bench's mismatch."""
+    """Error after a one-point trim over PARTS model parts drawn from the model benches' mismatch."""
     t_nom, v_nom, step_nom = _nominal()
     sigma_dir = os.path.join(BUILD, "parts-sigma")
-    if not reuse_runs:
-        shutil.rmtree(sigma_dir, ignore_errors=True)
-        chain_runs(sigma_dir, samples=samples, schematic=schematic)
-    found = sorted(glob.glob(os.path.join(sigma_dir, "spec", "chain", "*_sample_*", "model-params.txt")))
-    if len(found) != samples:
-        raise ModelError(f"{sigma_dir} holds {len(found)} samples' parameters, {samples} expected")
-    sample_values = [read_params(f) for f in found]
+    sigma_file = os.path.join(sigma_dir, "samples.txt")
+    names = [n for n, _, _ in PARAMETERS]
+    if reuse_runs:
+        try:
+            sample_values = [dict(zip(names, map(float, line.split()))) for line in open(sigma_file)]
+        except OSError as e:
+            raise ModelError(f"{sigma_file}: no samples to reuse ({e.strerror})") from e
+        if len(sample_values) != samples or any(len(v) != len(names) for v in sample_values):
+            raise ModelError(f"{sigma_file} holds {len(sample_values)} samples, {samples} of {len(names)} expected")
+    else:
+        sample_values = sample_runs(sigma_dir, samples, schematic)
+        with open(sigma_file, "w") as f:
+            for values in sample_values:
+                f.write(" ".join(f"{values[n]:.9e}" for n in names) + "\n")
     nominal_values = read_params(params)
     parts = draw_parts(nominal_values, sample_values, PARTS, PARTS_SEED)
     work = os.path.join(BUILD, "parts")
@@ -361,7 +544,6 @@ def record_parts(params, out, samples=SIGMA_SAMPLES, schematic=False, reuse_runs
         if e > ERROR_BOUND:
             failures.append((n, trim, err))
     worst = np.array(worst)
-    names = [n for n, _, _ in PARAMETERS]
     x = np.array([[s[n] for n in names] for s in sample_values])
     sigma = dict(zip(names, x.std(axis=0, ddof=1)))
     checks = [
@@ -373,16 +555,19 @@ def record_parts(params, out, samples=SIGMA_SAMPLES, schematic=False, reuse_runs
                     f"make model-parts{' MODEL_NETLIST=--schematic' if schematic else ''}",
                     f"{PARTS} parts of the model drawn about {os.path.relpath(params, ROOT)}")
     lines += ["## 1. Parts", "",
-              f"The chain bench ran at the typical corner and 25 C over {samples} mismatch samples (seeds as",
-              f"signoff draws them, `signoff sim signoff/siatherm.toml chain --corner tt --at temp=25 --samples {samples}"
-              f"{' --schematic' if schematic else ''}`) and",
-              "measured the model's parameters in each. Each part adds to the typical parameters the samples'",
-              f"deviations from their mean, weighted by independent normal draws (seed {PARTS_SEED}), so the parts",
-              "keep the samples' spread and correlation. The samples' standard deviations:", "",
+              f"The model's benches ran at the typical corner over {samples} mismatch samples (seeds as signoff",
+              f"draws them): `signoff sim signoff/siatherm.toml model_afe --corner tt --samples {samples}` and",
+              f"`signoff sim signoff/siatherm.toml model_converter --corner tt --at temp=25 --samples {samples}`"
+              f"{' with --schematic' if schematic else ''}.",
+              "Each sample's converter at -40 and 125 C moves from the typical one as it does at 25 C. Each part",
+              "adds to the typical parameters the samples' deviations from their mean, weighted by independent",
+              f"normal draws (seed {PARTS_SEED}), so the parts keep the samples' spread and correlation. The",
+              "samples' standard deviations, the converter's at 25 C:", "",
               "| parameter | typical | sigma | unit |", "|---|---|---|---|"]
     units = {n: u for n, u, _ in PARAMETERS}
     for n in names:
-        lines.append(f"| {n} | {nominal_values[n]:.6g} | {sigma[n]:.3g} | {units[n]} |")
+        if not n.endswith(("_cold", "_hot")):
+            lines.append(f"| {n} | {nominal_values[n]:.6g} | {sigma[n]:.3g} | {units[n]} |")
     lines += ["", "## 2. Trim and read-back", "",
               "Each part is trimmed as the trim bench does: its codes at 25 C for TRIM 0 to 63 give the first",
               "TRIM that reaches the nominal part's 25 C code edge, and the trim moves the part by its distance",
@@ -405,14 +590,14 @@ def record_parts(params, out, samples=SIGMA_SAMPLES, schematic=False, reuse_runs
 
 
 def main(argv):
-    usage = ("usage: python3 -m siatherm.model params [--schematic] OUT | transfer PARAMS OUT | "
+    usage = ("usage: python3 -m siatherm.model params [--schematic] [CORNER ...] | transfer PARAMS OUT | "
              "linearity PARAMS OUT | parts [--schematic] [--reuse-runs] PARAMS OUT")
     schematic = "--schematic" in argv
     reuse_runs = "--reuse-runs" in argv
     args = [a for a in argv if a not in ("--schematic", "--reuse-runs")]
     try:
-        if len(args) == 2 and args[0] == "params":
-            generate_params(args[1], schematic)
+        if args and args[0] == "params" and all(c in CORNERS for c in args[1:]):
+            generate_params(args[1:] or CORNERS, schematic)
             ok = True
         elif len(args) == 3 and args[0] == "transfer":
             ok = record_transfer(args[1], args[2])
