@@ -100,3 +100,26 @@ op1 is six rows, each wired into a channel of metal3 tracks below it, from the b
 
 A p-tap ring closes the block; the n-well has an n-tap ring inside and a p-tap ring outside, and a
 tap bar under each row keeps every diffusion within 15 um of a tap.
+
+## 8. Error budget after trim
+
+The code's error after the one-point trim at 25 °C adds the terms below, each at its worst over
+the corners, temperatures and seeds of the last full sign-off run ("Siatherm datasheet", section 4),
+and the reference's drift at the most the remainder allows. One LSB is about 0.9 °C.
+
+| term | worst | source |
+|---|---|---|
+| the ideal converter's code after trim, read at the code's centre | 1.70 °C | trim bench, 20 seeds at every corner |
+| the converter's edges in situ, op3 driving | 0.36 LSB, 0.33 °C | converter_edges bench |
+| VREFADC's drift from its value at 25 °C, ±3.2 mV at 0.33 LSB/mV | 0.97 °C | vrefadc bench |
+| total, against the ±3 °C limit | 3.0 °C | |
+
+The code follows the converter reference. VX is 53/128 of VREFADC and the TRIM current is VH over
+a resistor, VH a share of VREFADC, while 4 VSB, 2.8 V at 25 °C, is absolute: VTEMP moves 2.14 mV
+for each millivolt of VREFADC, and the code, 256 VTEMP / VREFADC, moves 0.20 to 0.33 LSB, most at
+-40 °C where VTEMP is lowest (vrefadc bench at every corner at -40, 25 and 125 °C, held within
+0.35 LSB/mV by the row vrefadc_sensitivity). That is 0.18 to 0.30 °C a millivolt. A static error
+of VREFADC moves the code at 25 °C like any offset, and the trim removes it. Its drift over
+temperature stays. With the other terms at their worst, the ±3 °C limit leaves 0.97 °C for it:
+VREFADC must hold within ±3.2 mV (±0.2 %) of its value at 25 °C over -40 to 125 °C. Every bench
+drives an ideal 1.6 V, so the sign-off rows hold that drift at zero.
