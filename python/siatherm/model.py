@@ -438,11 +438,11 @@ def record_linearity(params, out):
     lines = _header("Siatherm model: converter linearity", "make model-linearity",
                     f"the model's trial levels, parameters {os.path.relpath(params, ROOT)}")
     lines += ["## 1. Definitions", "",
-              "Edge k is the held VTEMP at which the trial of code k flips: VREFADC times the sum of its",
-              "bits' weights, plus the pedestal and the comparator's offset (a line in the held VTEMP) over",
-              "the array's gain. DNL(k) is the width of code k",
-              "less one LSB (1.6 V / 256), INL(k) the distance of edge k from k LSB, and the endpoint INL",
-              "its distance from the line through edges 1 and 255, both in LSB.", "",
+              "Edge k is the held VTEMP at which the trial of code k flips, at 25 C: VREFADC times the sum",
+              "of its bits' weights, plus the pedestal, the comparator's offset (a line in the held VTEMP)",
+              "and the shift of the earlier trials that kept their bits, over the array's gain. DNL(k) is",
+              "the width of code k less one LSB (1.6 V / 256), INL(k) the distance of edge k from k LSB,",
+              "and the endpoint INL its distance from the line through edges 1 and 255, both in LSB.", "",
               "## 2. Checks", ""] + _checks_table(checks)
     lines += ["", f"The largest DNL, either sign, is {abs(dnl[worst_dnl]):.3f} LSB, at code {worst_dnl + 1}.",
               "", "## 3. Weights", "",
@@ -452,12 +452,14 @@ def record_linearity(params, out):
     for i in range(7, -1, -1):
         w = [values[f"weight_{i}_{suffix}"] * 256 for suffix, _ in TEMPERATURES]
         lines.append(f"| {i} | {w[0]:.4f} | {w[1]:.4f} | {w[2]:.4f} | {w[1] - (1 << i):+.4f} |")
-    lines += ["", "Pedestal and offset over the gain at 0.8 V held, and their change per volt held:", "",
-              "| temperature (C) | at 0.8 V (mV) | per volt (mV/V) |", "|---|---|---|"]
+    lines += ["", "Pedestal and offset over the gain at 0.8 V held, their change per volt held, and the shift",
+              "over the gain for each earlier trial that kept its bit:", "",
+              "| temperature (C) | at 0.8 V (mV) | per volt (mV/V) | per kept trial (mV) |", "|---|---|---|---|"]
     for suffix, temp in TEMPERATURES:
         gain = values[f"array_gain_{suffix}"]
         at = (values[f"top_pedestal_{suffix}"] + values[f"comparator_offset_{suffix}"]) / gain
-        lines.append(f"| {temp:g} | {at * 1e3:+.4f} | {values[f'comparator_offset_slope_{suffix}'] / gain * 1e3:+.3f} |")
+        lines.append(f"| {temp:g} | {at * 1e3:+.4f} | {values[f'comparator_offset_slope_{suffix}'] / gain * 1e3:+.3f} "
+                     f"| {values[f'kept_trial_shift_{suffix}'] / gain * 1e3:+.4f} |")
     lines += ["",
               "## 4. Edges", "", "Every code's DNL and INL:", "",
               "| code | edge (V) | DNL (LSB) | INL (LSB) | endpoint INL (LSB) |", "|---|---|---|---|---|"]
