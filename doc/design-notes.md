@@ -300,3 +300,53 @@ ZTC sweep ("ZTC sweep of the Siatherm core", `make ztc`).
    converter_thin_in_reset judge. Not traced yet. In the same run's power bench, with sar_ctrl's
    routed gates at transistor level, EOC peaks at 1.947 V at tt (VCCD 1.8 V), an edge overshoot
    also not traced.
+
+## The model per corner and the reference
+
+59. **The agreement row compared the chain with a refit of itself** (review table, R16). The chain
+   bench measured every model parameter in its own run, corner and temperature, and the committed
+   model held tt alone. Fix: two benches print the model's figures, model_afe (the front end's
+   transfer at 5 C steps, the TRIM ends at -40 and 125 C, RSEL 3 and 5, VDDA 3.0 and 3.6 V) and
+   model_converter (the converter level under a sequencer at sar_ctrl's timing). `make
+   model-params` runs them through signoff sim at each corner and writes model/params-tt.txt,
+   params-ss_cold.txt and params-ff_hot.txt. The chain reads its corner's file and measures nothing
+   for the model: 2.0 to 2.8 minutes a run instead of about 4.5.
+60. **TOP rang under the trapezoidal rule.** Cause: the floating TOP alternated +0.30 and -0.48 mV
+   from one time point to the next (model_converter at tt, -40 C, its deck rerun by hand with TOP
+   saved), so the readings carried up to 0.4 mV of ringing, the array's gain read 0.910 against
+   0.926, and the comparator's flip under the VREFADC ramp moved five decisions, 0.15 LSB. Fix:
+   Gear in model_converter and in the chain. The chain's deck at tt, 125 C, rerun by hand, gave 217
+   three times under both rules, in 161 s under Gear against 124 s.
+61. **At tt, 125 C the chain gave 217 where the model gave 216** (item 52; chain sim at tt before
+   the fix: code_err_lsb 1 at 125 C, sampled VTEMP 1.35475 V, 216.76 LSB). Cause: the weights of one
+   bit alone miss the earlier trials that keep their bits. At trial 217 the chain's TOP - VCMS was
+   +1.143 mV (its deck rerun by hand with TOP saved), the one-bit weights give +1.718 mV, and the
+   same trials in model_converter give +1.123 mV. Each earlier trial that kept its bit moves TOP -
+   VCMS by about -0.15 mV: codes 127, 63, 217 and 216 read -0.163, -0.165, -0.150 and -0.116 mV a
+   kept trial at tt, 125 C. Fix: every bit's weight is read just before the comparator decides its
+   trial, after the trials of the bits above it, and the model adds kept_trial_shift for each set
+   bit of the trial code above its lowest, from codes 127 and 63 (-0.092, -0.118 and -0.164 mV at
+   -40, 25 and 125 C at tt). The comparator's offset from the VREFADC ramp at code 224 takes off
+   its two kept trials.
+62. **The converter's figures move with temperature** (model_converter sims at tt): the offset in
+   situ reads -0.31 mV at -40 and 25 C and -0.84 mV at 125 C, the kept-trial shift as in item 61.
+   Fix: the parameter file holds the converter's figures at -40, 25 and 125 C, and the model takes
+   them on straight lines between.
+63. **A parabola left 0.31 mV of VTEMP at 125 C** (model_afe sim at tt, 34 points), 0.05 LSB where
+   the chain's VTEMP lies 0.02 LSB from an edge. Fix: a cubic term; the fit leaves 0.040 mV at tt,
+   0.043 mV at ss_cold. The model's VTEMP then lies within 0.013 LSB of the chain's sampled VTEMP
+   in all nine runs.
+64. **The chain against the committed model, after items 59 to 63** (chain sims at tt, ss_cold and
+   ff_hot): code_err_lsb 0 in all nine runs, and the chain's codes equal the model's. The sampled
+   VTEMP lies 0.41, 0.05 and 0.02 LSB from the model's nearest edge at -40, 25 and 125 C at tt,
+   0.38, 0.42 and 0.10 LSB at ss_cold, and 0.31, 0.33 and 0.07 LSB at ff_hot. At tt and ff_hot,
+   125 C, the chain's code is one above the ideal code of its sampled VTEMP, and the model's too.
+65. **A stale model fails the agreement row.** With op3's planted fault (one Rf unit too many,
+   tests/faults/op3_extra_rf_unit.patch applied with patch -p1 in a scratch copy) and the
+   committed tt parameters, the chain sim at tt gives code_err_lsb 9, 1 and 13 at -40, 25 and
+   125 C (codes 23, 103 and 230 against the model's 32, 104 and 217): chain_agreement misses by
+   12 LSB, while conversion_tt still holds.
+66. **The code follows VREFADC at 0.20 to 0.33 LSB/mV** (review table, R14; vrefadc sims at every
+   corner, -40, 25 and 125 C). VTEMP moves 2.14 mV a millivolt of VREFADC; the code moves most at
+   -40 C, 0.330 LSB/mV at ss_cold. The project row vrefadc_sensitivity holds it within 0.35 LSB/mV,
+   and the blocks page's error budget leaves the reference ±3.2 mV of drift over -40 to 125 C.
