@@ -333,9 +333,9 @@ ZTC sweep ("ZTC sweep of the Siatherm core", `make ztc`).
    Fix: the parameter file holds the converter's figures at -40, 25 and 125 C, and the model takes
    them on straight lines between.
 63. **A parabola left 0.31 mV of VTEMP at 125 C** (model_afe sim at tt, 34 points), 0.05 LSB where
-   the chain's VTEMP lies 0.02 LSB from an edge. Fix: a cubic term; the fit leaves 0.040 mV at tt,
-   0.043 mV at ss_cold. The model's VTEMP then lies within 0.013 LSB of the chain's sampled VTEMP
-   in all nine runs.
+   the chain's VTEMP lies 0.02 LSB from an edge. Fix: a cubic term. The fit leaves 0.040, 0.043
+   and 0.042 mV at tt, ss_cold and ff_hot, and the model's VTEMP lies within 0.013 LSB of the
+   chain's sampled VTEMP in all nine runs.
 64. **The chain against the committed model, after items 59 to 63** (chain sims at tt, ss_cold and
    ff_hot): code_err_lsb 0 in all nine runs, and the chain's codes equal the model's. The sampled
    VTEMP lies 0.41, 0.05 and 0.02 LSB from the model's nearest edge at -40, 25 and 125 C at tt,
