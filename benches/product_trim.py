@@ -97,7 +97,7 @@ XSIA vdda vccd 0 vrefadc clk rst_n start rsel0 rsel1 rsel2 trim0 trim1 trim2 tri
 + d7 d6 d5 d4 d3 d2 d1 d0 eoc vtemp vref5 vref18 ibout siatherm
 VIBO ibout 0 1.0
 * the comparator's latch starts in a defined state
-.ic v(xsia.xconv.xcmp.q)=0 v(xsia.xconv.xcmp.qb)={{vccd}}
+.ic v(xsia.xconv.xcmp.q)=0
 .end
 """
 
