@@ -12,7 +12,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 from siatherm import model  # noqa: E402
-from siatherm.model import BenchError, printed, run_ngspice  # noqa: E402
+from siatherm.model import BenchError, printed  # noqa: E402
+from siatherm.ngspice import SimError, run_deck  # noqa: E402
 from siatherm.post import alive  # noqa: E402
 
 VREF        = model.VREFADC      # V
@@ -120,7 +121,6 @@ def main():
               "must be set (run it as a sign-off command bench)", file=sys.stderr)
         return 2
     temp, vdd = float(temp), float(vdd)
-    model.write_spiceinit(rundir)
     params = model.params_path(corner)
     try:
         # 1. the model that ships, with sar_ctrl under Icarus
@@ -136,13 +136,13 @@ def main():
                             model.SOURCES["ctrl"]], capture_output=True, text=True)
         if p.returncode != 0:
             raise BenchError(f"iverilog failed on sar_ctrl:\n{p.stdout}{p.stderr}")
-        out = run_ngspice("chain", chain_deck(header, netlist, ctrl), rundir)
+        out = run_deck("chain", chain_deck(header, netlist, ctrl), rundir)
         chain = [printed(out, f"conversion_{k}", 2) for k in range(1, CONVERSIONS + 1)]
         vref5 = printed(out, "vref5_end")
         i_core = 4e6 * printed(out, "ibout_end")
         if not all(0 <= c <= 255 and 0 < v < 2 for c, v in chain) or not 0 < vref5 < 4:
             raise BenchError(f"the chain's codes or sampled VTEMP are out of range: {chain}")
-    except (BenchError, model.ModelError) as e:
+    except (BenchError, SimError, model.ModelError) as e:
         print(f"chain: {e}", file=sys.stderr)
         return 1
     print(f"chain: the model's parameters are {os.path.relpath(params, ROOT)}")

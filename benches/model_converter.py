@@ -15,7 +15,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 from siatherm import model  # noqa: E402
-from siatherm.model import BenchError, printed, run_ngspice  # noqa: E402
+from siatherm.model import BenchError, printed  # noqa: E402
+from siatherm.ngspice import SimError, run_deck  # noqa: E402
 
 VREF        = model.VREFADC      # V
 LSB         = model.LSB          # V
@@ -208,7 +209,7 @@ let low_share = 1 - v(xconv.cmp)/v(vccd)[0]
 def measure(header, netlist, rundir):
     """{figure: value} in the printed units."""
     slots = read_slots()
-    out = run_ngspice("model_converter", converter_deck(header, netlist), rundir)
+    out = run_deck("model_converter", converter_deck(header, netlist), rundir)
     diff = {}
     for k, (name, _, _) in enumerate(slots):
         top, vcms = printed(out, f"slot_{k}", 2)
@@ -266,10 +267,9 @@ def main():
         print("model_converter: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set (run it as a "
               "sign-off command bench)", file=sys.stderr)
         return 2
-    model.write_spiceinit(rundir)
     try:
         figs = measure(header, netlist, rundir)
-    except BenchError as e:
+    except (BenchError, SimError) as e:
         print(f"model_converter: {e}", file=sys.stderr)
         return 1
     print(f"temp_c = {float(os.environ.get('SIGNOFF_TEMP', 'nan')):g}")

@@ -19,6 +19,7 @@ sys.path.insert(0, os.path.join(ROOT, "python"))
 from siatherm import extract as ex  # noqa: E402
 from siatherm import nominal  # noqa: E402
 from siatherm import trim as tr  # noqa: E402
+from siatherm.ngspice import cosim_text  # noqa: E402
 
 VREF          = 1.6                   # V
 LSB           = VREF / 256
@@ -41,12 +42,6 @@ class BenchError(RuntimeError):
 
 
 # ---- the deck --------------------------------------------------------------
-
-def cosim_text():
-    """sar_ctrl_cosim with the image's path resolved (signoff resolves $ROOT only in plain decks)."""
-    with open(os.path.join(ROOT, "levels", "sar_ctrl_cosim.spice")) as f:
-        return f.read().replace("$ROOT", ROOT)
-
 
 def level(trim, bit):
     return "{vccd}" if (trim >> bit) & 1 else "0"

@@ -58,37 +58,8 @@ class ModelError(RuntimeError):
 
 # ---- bench runs -------------------------------------------------------------
 
-# signoff's own start-up file, for the decks that a command bench runs itself
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
-
-
 class BenchError(RuntimeError):
     """A simulation that failed or a figure that is missing."""
-
-
-def write_spiceinit(rundir):
-    with open(os.path.join(rundir, ".spiceinit"), "w") as f:
-        f.write(SPICEINIT.format(root=ROOT))
-
-
-def run_ngspice(name, text, rundir):
-    """Run one deck in rundir; its output. A failed run raises BenchError."""
-    path = os.path.join(rundir, f"{name}.sp")
-    with open(path, "w") as f:
-        f.write(text)
-    p = subprocess.run(["ngspice", "-b", path], cwd=rundir, capture_output=True, text=True)
-    out = p.stdout + p.stderr
-    with open(os.path.join(rundir, f"{name}.log"), "w") as f:
-        f.write(out)
-    if p.returncode != 0 or re.search(r"^Error|fatal|ERROR|singular matrix|Timestep too small", out, re.M | re.I):
-        raise BenchError(f"the simulation {name} failed (exit {p.returncode}); see {name}.log")
-    return out
 
 
 def printed(out, name, count=1):

@@ -8,6 +8,7 @@ import subprocess
 import tempfile
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+ROOT     = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 COMBINED = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined")
 
 # corner: MOS process, res/cap corner
@@ -82,3 +83,27 @@ def figures(out):
     for m in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", out, re.M):
         figs[m.group(1)] = float(m.group(2))
     return figs
+
+
+# ---- decks of command benches --------------------------------------------------
+
+def run_deck(name, text, rundir):
+    """Write NAME.sp in rundir, run it there under the caller's start-up file (signoff's, for a
+    command bench), keep its output in NAME.log and return it. A failed run raises SimError."""
+    path = os.path.join(rundir, f"{name}.sp")
+    with open(path, "w") as f:
+        f.write(text)
+    p = subprocess.run(["ngspice", "-b", path], cwd=rundir, capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    with open(os.path.join(rundir, f"{name}.log"), "w") as f:
+        f.write(out)
+    if p.returncode != 0 or re.search(r"^Error|fatal|ERROR|singular matrix|Timestep too small", out, re.M | re.I):
+        raise SimError(f"the simulation {name} failed (exit {p.returncode}); see {name}.log")
+    return out
+
+
+def cosim_text():
+    """levels/sar_ctrl_cosim.spice with the image's path resolved: signoff resolves $ROOT only in
+    plain decks, not in the decks a command bench writes."""
+    with open(os.path.join(ROOT, "levels", "sar_ctrl_cosim.spice")) as f:
+        return f.read().replace("$ROOT", ROOT)
