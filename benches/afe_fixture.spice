@@ -41,4 +41,4 @@ VIBO     ibout           0  1.0
 
 * ---- VTEMP's load: the limiter and the array, sampling ----------------------
 XLIM vdda vccd 0 vtemp vtl sar_limiter
-XDAC vccd 0 vrefadc vtl vcm vccd 0 0 0 0 0 0 0 0 top vcms sar_dac
+XDAC vdda vccd 0 vrefadc vtl vcm vccd 0 0 0 0 0 0 0 0 top vcms sar_dac

@@ -24,6 +24,9 @@ VREF = 1.6
 LSB = VREF / 256
 TCLK = 1.0 / 32768
 PERIOD = 14 * TCLK
+# Between the edges only op3 and the held plates move, on a scale of microseconds; the edges set
+# their own steps. A 2 us limit in place of 0.2 us left every code and sampled VTEMP unchanged.
+MAX_STEP = "2u"
 T_START = 5e-6 + 1.4 * TCLK
 EDGE_CODES = (32, 64, 127, 128, 192, 224)
 EDGE_STEPS = 7
@@ -53,8 +56,9 @@ def vsb_target_pwl(targets):
     return " ".join(f"{t:.9g} {v:.6f}" for t, v in points)
 
 
-def deck_text(header, netlist, targets, t_stop, rst_pwl, saves, measures):
+def deck_text(header, netlist, targets, t_stop, rst_pwl, saves, measures, max_step=None):
     n = len(targets)
+    tran = f"tran 0.2u {t_stop:.9g}" + (f" 0 {max_step}" if max_step else "")
     return f"""* Siatherm converter bench
 .include {header}
 .include {netlist}
@@ -102,7 +106,7 @@ XCONV vdda vccd 0 vrefadc vtemp vcm clk rst_n start d7 d6 d5 d4 d3 d2 d1 d0 eoc 
 
 .control
 save {' '.join(saves)}
-tran 0.2u {t_stop:.9g}
+{tran}
 let vh = 0.5 * v(vccd)[0]
 if vecmax(v(xconv.sample)) lt vh
   echo "converter: ERROR: sar_ctrl never raised SAMPLE: is build/rtl/sar_ctrl.vvp built?"
@@ -155,7 +159,7 @@ def convert(name, targets, header, netlist, rundir):
     t_stop = T_START + n * PERIOD
     text = deck_text(header, netlist, targets, t_stop, "0 0 20u 0 20.005u {vccd}",
                      ["v(vccd)", "v(vtemp)", "v(xconv.sample)", "v(eoc)"] + [f"v(d{i})" for i in range(8)],
-                     conversion_measures(n))
+                     conversion_measures(n), MAX_STEP)
     return conversions(run_deck(name, text, rundir), n)
 
 
@@ -199,7 +203,7 @@ def codes(header, netlist, rundir):
     text = deck_text(header, netlist, targets, T_START + n * PERIOD, "0 0 20u 0 20.005u {vccd}",
                      ["v(vccd)", "v(vtemp)", "v(xconv.sample)", "v(eoc)", "v(xconv.top)", "v(xconv.vcms)",
                       "v(xconv.cmp_clk)"] + [f"v(d{i})" for i in range(8)],
-                     conversion_measures(n) + "\n" + "\n".join(extra))
+                     conversion_measures(n) + "\n" + "\n".join(extra), MAX_STEP)
     out = run_deck("codes", text, rundir)
     results = conversions(out, n)
     residues = [abs(float(m.group(1))) for m in re.finditer(r"^RESIDUE \d+ (\S+)", out, re.M)]
@@ -220,7 +224,7 @@ def thin_devices(netlist):
     """(instance, [d, g, s, b] as vectors) of every thin MOS in sar_dac and sar_comp."""
     with open(netlist) as f:
         text = re.sub(r"\n\+", " ", f.read())
-    ports = {"sar_dac": ("VCCD VSSA VREFADC VTL VCM SAMPLE B7 B6 B5 B4 B3 B2 B1 B0 TOP VCMS", "xdac"),
+    ports = {"sar_dac": ("VDDA VCCD VSSA VREFADC VTL VCM SAMPLE B7 B6 B5 B4 B3 B2 B1 B0 TOP VCMS", "xdac"),
              "sar_comp": ("VCCD VSSA VCMS TOP CMP_CLK CMP", "xcmp")}
     outer = {"vccd": "vccd", "vssa": "0", "vrefadc": "vrefadc", "vtemp": "vtemp", "vcm": "vcm"}
     devices = []

@@ -36,11 +36,12 @@ XPT5     trim5_source    trim5  logic_pin
 .csparam vdd_c={vdd}
 
 * ---- the macro's analog side, converter idle -------------------------------
+* SAMPLE follows VCCD: sar_ctrl holds it high in reset and while idle, so the array tracks VTL
 XAFE vdda vccd 0 vrefadc rsel0 rsel1 rsel2 trim0 trim1 trim2 trim3 trim4 trim5
 + vtemp vcm vref5 vref18 ibout afe
 VIBO     ibout           0  1.0
 XLIM vdda vccd 0 vtemp vtl sar_limiter
-XDAC vccd 0 vrefadc vtl vcm 0 0 0 0 0 0 0 0 0 top vcms sar_dac
+XDAC vdda vccd 0 vrefadc vtl vcm vccd 0 0 0 0 0 0 0 0 top vcms sar_dac
 
 * ---- start-up current probe --------------------------------------------------
 * Closed only near the end of run A: it holds the start-up's gate node SU at 0 V, where the alive

@@ -10,7 +10,7 @@
 .subckt converter VDDA VCCD VSSA VREFADC VTEMP VCM CLK RST_N START D7 D6 D5 D4 D3 D2 D1 D0 EOC
 * VTEMP reaches the thin side only below VCCD
 XLIM  VDDA VCCD VSSA VTEMP VTL sar_limiter
-XDAC  VCCD VSSA VREFADC VTL VCM SAMPLE B7 B6 B5 B4 B3 B2 B1 B0 TOP VCMS sar_dac
+XDAC  VDDA VCCD VSSA VREFADC VTL VCM SAMPLE B7 B6 B5 B4 B3 B2 B1 B0 TOP VCMS sar_dac
 XCMP  VCCD VSSA VCMS TOP CMP_CLK CMP sar_comp
 XCTRL VCCD VSSA CLK RST_N START CMP SAMPLE CMP_CLK B7 B6 B5 B4 B3 B2 B1 B0
 + D7 D6 D5 D4 D3 D2 D1 D0 EOC sar_ctrl_cosim
