@@ -24,9 +24,12 @@ VREF = 1.6
 LSB = VREF / 256
 TCLK = 1.0 / 32768
 PERIOD = 14 * TCLK
-# Between the edges only op3 and the held plates move, on a scale of microseconds; the edges set
-# their own steps. A 2 us limit in place of 0.2 us left every code and sampled VTEMP unchanged.
-MAX_STEP = "2u"
+# Largest time steps. Between the logic's edges only op3 and the held plates move, over
+# microseconds, and the edges set their own steps. Against 0.2 us, 2 us left every code at the
+# code centres unchanged; the edges' bisection ends within 0.03 LSB of an edge, where 2 us moved
+# one edge by that step and 1 us gave the same worst edge.
+MAX_STEP_CODES = "2u"
+MAX_STEP_EDGES = "1u"
 T_START = 5e-6 + 1.4 * TCLK
 EDGE_CODES = (32, 64, 127, 128, 192, 224)
 EDGE_STEPS = 7
@@ -159,7 +162,7 @@ def convert(name, targets, header, netlist, rundir):
     t_stop = T_START + n * PERIOD
     text = deck_text(header, netlist, targets, t_stop, "0 0 20u 0 20.005u {vccd}",
                      ["v(vccd)", "v(vtemp)", "v(xconv.sample)", "v(eoc)"] + [f"v(d{i})" for i in range(8)],
-                     conversion_measures(n), MAX_STEP)
+                     conversion_measures(n), MAX_STEP_EDGES)
     return conversions(run_deck(name, text, rundir), n)
 
 
@@ -203,7 +206,7 @@ def codes(header, netlist, rundir):
     text = deck_text(header, netlist, targets, T_START + n * PERIOD, "0 0 20u 0 20.005u {vccd}",
                      ["v(vccd)", "v(vtemp)", "v(xconv.sample)", "v(eoc)", "v(xconv.top)", "v(xconv.vcms)",
                       "v(xconv.cmp_clk)"] + [f"v(d{i})" for i in range(8)],
-                     conversion_measures(n) + "\n" + "\n".join(extra), MAX_STEP)
+                     conversion_measures(n) + "\n" + "\n".join(extra), MAX_STEP_CODES)
     out = run_deck("codes", text, rundir)
     results = conversions(out, n)
     residues = [abs(float(m.group(1))) for m in re.finditer(r"^RESIDUE \d+ (\S+)", out, re.M)]

@@ -45,11 +45,56 @@ The converter's blocks are listed below; levels/siatherm.spice joins them in the
 | block | ports | levels | budget |
 |---|---|---|---|
 | sar_limiter | VDDA VCCD VSSA IN OUT | IN = VTEMP; OUT = VTL, the thin side, never above VCCD, cut off while VCCD is off | 1 uA |
-| sar_dac | VCCD VSSD VREFADC VIN VCM SAMPLE B7..B0 TOP VCMS | SAMPLE high: bottom plates on VIN, TOP and VCMS on VCM. SAMPLE low: bottom plate i on VREFADC when Bi is high, else on VSSD through a soft ground. VCMS holds on 256 of the array's own units. VREFADC reaches the bit switches only once VCCD passes 1.20-1.36 V | 2 uA |
+| sar_dac | VDDA VCCD VSSD VREFADC VIN VCM SAMPLE B7..B0 TOP VCMS | SAMPLE high: bottom plates on VIN, TOP and VCMS on VCM. SAMPLE low: bottom plate i on VREFADC when Bi is high, else on VSSD through a soft ground. VCMS holds on 256 of the array's own units. VREFADC reaches the bit switches only once VCCD passes 1.20-1.36 V. Section 5.1 | 2 uA from VCCD; 0.02 uA from VDDA |
 | sar_comp | VCCD VSSD INP INN CLK OUT | INP = VCMS, INN = TOP; on CLK rising OUT goes high when INP > INN and holds | 2 uA |
 | sar_ctrl (rtl/, SystemVerilog, under d_cosim in the chain) | CLK RST_N START CMP, SAMPLE CMP_CLK B[7:0] DOUT[7:0] EOC | B takes 0x80 one CLK before SAMPLE falls; eight trials; reset holds SAMPLE high so that the array tracks | 3 uA at 32.768 kHz |
 
 The code is DOUT = floor(256 x VTEMP / VREFADC), rising with temperature; one LSB is 6.25 mV.
+
+### 5.1 sar_dac
+
+sar_dac is the 8-bit binary array of 256 MIM units, 8.81 pF, with bottom-plate sampling. Its
+ports are listed below.
+
+| port | kind | level | use |
+|---|---|---|---|
+| VDDA | supply | 3.0-3.6 V | the sampling gates' level shifter and its VCCD-low reset only |
+| VCCD | supply | 1.62-1.98 V | logic, bit switches, thin PMOS sampling switches |
+| VSSD | ground | 0 V | one substrate with VSSA |
+| VREFADC | reference | 1.6 V | the bit switches' reference, through a thick PMOS gated by VCCD |
+| VIN | analog in | 0.1-1.5 V | sar_limiter's VTL |
+| VCM | analog in | VREFADC/2 | top-plate level while sampling |
+| SAMPLE | logic in, VCCD | high: sample | sar_ctrl holds it high while idle and in reset |
+| B7..B0 | logic in, VCCD | high: reference | trial code, valid a CLK before SAMPLE falls |
+| TOP | analog out | about VCM | the array's top plate, sar_comp's INN |
+| VCMS | analog out | about VCM | VCM held on 256 units, sar_comp's INP |
+
+Each bit's sampling switch is a thick nfet_g5v0d10v5 whose gate, gate_n, swings from VSSD to VDDA,
+beside a thin pfet_01v8 whose gate, gate_p, swings on VCCD; both are 0.84 um wide for bits 7-5 and
+0.42 um below. At VCCD 1.62 V, VDDA 3.0 V, ss, -40 C the pair stays under 7.6 kOhm from VIN = 0.1
+to 1.5 V with mismatch, the thick NMOS strong at low inputs and the PMOS near 1.5 V. A latch on
+VDDA driven by SAMPLE's delayed copy sets gate_n; while VCCD is off or below about 0.8 V with VDDA
+up, a VDDA-side detector holds gate_n at VSSD. gate_p follows gate_n as read back on VCCD.
+
+The phases follow SAMPLE in the order below, with the sar_dac bench's figures. A sampling gate
+is off with gate_n below 0.3 V and gate_p above VCCD - 0.3 V, and conducts with gate_n above VDDA/2
+or gate_p below VCCD/2; the bit switches start to close with ren above 0.3 V and are off below it.
+
+| edge | order | figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| SAMPLE falls | the top-plate switches open at once; gate_n falls after the delay chain and the shifter | t_gate_ns, st to gate_n at half swing | 28.0 ns | 37.9 ns | 24.8 ns |
+| SAMPLE falls | the bit switches close a margin after both sampling gates are off | gap_fall_ns, at least 3 ns | 11.8 ns | 22.5 ns | 8.5 ns |
+| SAMPLE rises | the top-plate switches close at once; the bit switches open only once the sampling gates conduct | gap_rise_ns, the time the plates float; negative, none | -0.63 ns | -0.82 ns | -0.55 ns |
+
+The sampling figures are taken 61 us after SAMPLE rises, two CLK, a third of what sar_ctrl gives.
+They are listed below, worst of the bench's cases.
+
+| figure | tt | ss_cold | ff_hot | bound |
+|---|---|---|---|---|
+| sample_shortfall_lsb: plates from 0 V and from 1.6 V to 0.1, 0.8, 1.0 and 1.5 V | 0.016 LSB | 0.013 LSB | 0.019 LSB | 0.25 LSB |
+| settle_lsb: 0 V to 1.5 V, plates and TOP | 0.0024 LSB | 0.012 LSB | 0.0088 LSB | 0.25 LSB |
+| droop_lsb at 125 C | 0.00058 LSB | 0.0018 LSB | 0.012 LSB | 0.2 LSB |
+| mean VDDA current, 1 kS/s | 0.021 uA | 0.008 uA | 0.043 uA | |
 
 ## 6. Analog pins
 
