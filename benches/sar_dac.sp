@@ -127,7 +127,7 @@ let worst = 0
 let worst_from = 0
 let worst_vin = 0
 let k = 0
-let start_v = vector(8)
+let start_v = 0*vector(8)
 let start_v[1] = 1.6
 let start_v[3] = 1.6
 let start_v[5] = 1.6
