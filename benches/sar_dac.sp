@@ -1,4 +1,4 @@
-sar_dac bench: sampling settling and shortfall, phase gaps, droop, step gains, currents
+sar_dac bench: sampling, phase gaps, droop, step gains, currents
 * The DAC drives the comparator (sar_comp) as in the converter: TOP on INN, VCMS on INP, so the
 * comparator's input capacitance and kickback are part of the array's parasitics.
 * VIN comes from an ideal source through 3 kOhm (sar_limiter and op3); VCM from an ideal 0.8 V through

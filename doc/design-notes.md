@@ -300,3 +300,118 @@ ZTC sweep ("ZTC sweep of the Siatherm core", `make ztc`).
    converter_thin_in_reset judge. Not traced yet. In the same run's power bench, with sar_ctrl's
    routed gates at transistor level, EOC peaks at 1.947 V at tt (VCCD 1.8 V), an edge overshoot
    also not traced.
+
+## Sampling switches and phases (sar_dac)
+
+59. **The sampling switches nearly turned off near 1 V at ss, -40 C** (item 57, review table R17).
+   Cause: the thin transmission gate (nfet_01v8 gate at VCCD, pfet_01v8 well at VCCD) reaches 5 to
+   15 MOhm for VIN of 0.90 to 0.95 V at ss, -40 C, VCCD 1.62 V, so a plate stepping from 0 V or
+   1.6 V toward the middle of the range charged on sub-threshold current. Five candidates and the
+   cell as it was were swept first (scratch DC sweep of the on-resistance against VIN from 0.1 to 1.5 V, 0.84 um
+   switches, ss, -40 C, VCCD 1.62 V, VDDA 3.0 V, six mismatch seeds); their worst figures are
+   listed below.
+
+   | candidate | worst on-resistance | at VIN |
+   |---|---|---|
+   | thin pair (the cell as it was) | 5.1-15 MOhm | 0.90-0.95 V |
+   | thin NMOS gate boosted to 1.98 V, thin PMOS | 96-166 kOhm | 1.10-1.15 V |
+   | low-threshold NMOS and PMOS | 28-41 kOhm | 0.85-0.90 V |
+   | thick NMOS, gate at VDDA, thin PMOS | 6.6-7.6 kOhm | 1.5 V |
+   | thick NMOS, gate at VDDA, low-threshold PMOS | 4.4-4.7 kOhm | 1.5 V |
+   | thick NMOS 1.68 um, gate at VDDA, thin PMOS | 4.2-4.5 kOhm | 1.5 V |
+
+   A boost is bounded by the thin gate's 1.98 V to the substrate and still leaves 166 kOhm; the
+   low-threshold pair keeps a dip near 0.9 V. Fix: each bit's sampling switch is a thick
+   nfet_g5v0d10v5 whose gate, gate_n, swings to VDDA, beside the thin PMOS; gate_n comes from a
+   latch on VDDA set by SAMPLE's delayed copy, written with sar_dac's own devices, and a VDDA-side
+   detector on VCCD (lvlshift's) holds gate_n at ground while VCCD is off or below about 0.8 V.
+   sar_dac gains a VDDA port. sar_dac sims: sample_shortfall_lsb, the worst of eight cases of
+   every plate from 0 V and from 1.6 V to 0.1, 0.8, 1.0 and 1.5 V judged 61 us after SAMPLE rises,
+   is 0.0054 / 0.0053 / 0.013 LSB at tt / ss_cold / ff_hot (row dac_sample_shortfall, 0.25 LSB),
+   within the simulation's resolution of about 0.01 LSB.
+   In the startup sims gate_n stays below 0.03 V while VCCD is off (run A at ff_hot); every
+   startup row holds with SAMPLE tied to VCCD, as sar_ctrl now holds it in reset and while idle
+   (thin_over_vccd_v 0.049 / 0.045 / 0.059 V at tt / ss_cold / ff_hot), and held with SAMPLE low
+   on the cell before item 66.
+60. **The plates floated at SAMPLE's rise and the fall's gap was 0.3 ns** (review table R18).
+   Cause: ren = nor(st, sd) fell with st, at once, while the sampling gates turned on after the
+   delay chain's 26 ns; at SAMPLE's fall ren rose 0.3-0.4 ns after sd. Fix: ren follows the
+   sampling gates' own state. gate_n is read back onto VCCD by a thick inverter, gate_p follows
+   it, and ren = gate_p while a delayed copy of it (one inverter into a 270 fF gate capacitor)
+   agrees: ren rises a margin after both gates are off and falls as soon as they conduct. The
+   first margin stage, a 0.84 um PMOS, left 2.9 ns at ff_hot in a coarse transient; a 0.42 um
+   PMOS and the capacitors of item 66 give the figures below. sar_dac sims, a 400 ns
+   transient at 0.1 ns steps: gap_fall_ns 16.8 / 34.6 / 10.9 ns at tt / ss_cold / ff_hot,
+   gap_rise_ns -1.95 / -2.76 / -1.59 ns (the bit switches still hold the plates when the sampling
+   gates conduct). Row dac_phase_gap holds gap_fall_ns at 3 ns or more: the switch gates' edges
+   take under 1 ns at ff_hot, and the rest covers the skew of the gate wires along the nine
+   slices and a model's spread.
+61. **ren's first NOR drove its stack node to -1.0 V** (sar_dac sim at tt, read while tracing the
+   idle VCCD current). Cause: ren = nor(gate_pb, late_b) with gate_pb's PMOS on VCCD's side; once
+   SAMPLE rose, the node between the PMOS floated and fell to -1.0 V, 2.8 V across XR1P, and
+   returned over 100 us. Fix: ren = late_b ? VSSD : gate_p, a transmission gate and a pull-down,
+   with no inner node, as the bit switches' gates already are.
+62. **The sar_dac bench's code stepped the B pins within a time step** (sar_dac sim at ff_hot,
+   125 C). Cause: B-sources decoded one PWL code with floor(), whose two terms crossed integers at
+   different codes, so a bit read -1 or 2 inside an edge (B0 at -1.98 V) and the inverters behind
+   the pins rang: the VCCD current alternated by 22 uA from step to step and its mean read
+   -0.05 uA. Fix: eight PWL bits with 10 ns edges, as sar_ctrl's, scaled by VCCD.
+63. **Coarse steps across the gates' fast edges read overshoot that is the integrator's** (sar_dac
+   sims at ff_hot). With steps of 2-3 ns across an edge of 0.26 ns, gate_p read -0.11 V, renb
+   2.11 V and pg7 2.15 V (VCCD 1.98 V), and the crossings moved by 2 ns; with 10 ps steps the same
+   edge reads -8 mV and 1.98 V. Fix: the bench measures the gaps in a transient of its own at
+   0.1 ns steps, which agrees with 10 ps within 0.02 ns. A thin-device maximum read over a coarse
+   transient, as in converter_guard, can carry the same error.
+64. **A looser step in the bench's 1 ms conversion moved TOP by 0.27 mV** (sar_dac sim at ff_hot:
+   droop_lsb 0.046 against 0.007 LSB at 20 ns). Fix: the conversion keeps 20 ns steps and runs to
+   400 us; the idle rest of the millisecond is taken at the current of the idle state before the
+   conversion. The bench takes 49-51 s a run (sar_dac sims, two runs at a time), against 58 s
+   before.
+65. **The models' own checks on sar_dac** (review table R18, last paragraph). signoff's start-up
+   file sets ng_nomodcheck. The sar_dac bench's decks of every run (tt, ss_cold, ff_hot, each also
+   at 125 C) were rerun by hand with that start-up file less the ng_nomodcheck line
+   (`SPICE_USERINIT_DIR=<copy> ngspice -b run.sp`); the ff_hot deck of the cell before item 66,
+   whose changes add MIM units and resize devices within the same bins, ran once more with
+   mismatch on and once with the kit's binned library (libs.tech/ngspice/sky130.lib.spice, ff) in
+   place of signoff's models. No device is refused and no run aborts; every figure equals the
+   sign-off run's but gap_fall_ns at ss_cold, which moves by 0.9 ps. The checks print warnings
+   only: Eta0 negative in short nfet_01v8 bins at ff and ss (at ff the L 0.15 um devices of W
+   0.42, 0.84 and 3.36 um), and at ss A2 above 1, which the model sets to 1. XSOFT (W 10 um, nf 4)
+   passes at ff, 125 C in both libraries, so the abort the review met was not reproduced here.
+66. **The new gate logic kicked thin nodes above VCCD at ff_hot** (converter_guard sim at ff_hot:
+   thin_max_start_v 2.0527 V at xdac.xsbn, against 1.9985 V before; sar_dac deck at 10 ps steps:
+   sense_b 2.058 V, gate_pb 2.040 V, renb 2.008 V, pg7 2.006 V at VCCD 1.98 V). Cause: gate_n falls
+   from VDDA in 0.3 ns, sense followed in 0.1 ns, and each fast edge kicked the next inverter's
+   output past the rail through its gate-drain capacitance. Fix: 34 fF MIM units on sense, ren,
+   late_a and late_b, gate_p's driver at minimum width, and gate_pc, a copy of gate_p for ren's
+   transmission gate: with the minimum driver, ren's charge had dipped gate_p through VCCD/2 just
+   as the bit switches closed (sar_dac sims, gap_rise_ns read -292 ns). At 10 ps steps the new
+   logic's highest node is gate_pc at 2.008 V and its lowest late_b at -0.028 V, next to the
+   cell's older nodes (st 1.994 V, ng6 2.003 V). converter_guard sim at ff_hot: thin_max_start_v
+   2.0097 V (xdac.xsbp) and thin_max_reset_v 2.0086 V (xdac.xpt7n), against 1.9985 and 2.0201 V
+   before; both rows stay pending (item 46).
+67. **converter_codes cost about 48 core-minutes in CI and converter_edges 19** (aim: about 15 for
+   codes, under 6 minutes an edges run). The codes deck of tt sample 1, rerun by hand two at a
+   time on the shared machine, took 59 s at the 0.2 us step limit, 42 s at 1 us, 36 s at 2 us and
+   35 s at 5 us; with KLU it ran over 150 s and was stopped, with the gear method 46 s, and with
+   device bypass 31 s but the sampled VTEMP moved by 0.2 mV, so neither is used. The step count
+   sets the floor: 85 % of its 11,600 time points are steps under 10 ns at the logic's edges, 70 to
+   100 a trial edge, about 175 a SAMPLE edge and 20 an idle CLK edge, which no step limit removes.
+   The pre-roll before the first sample holds about 500 of them (4 %) and stays; the saved vectors
+   are already the figures' own. Fix: a 2 us step limit for codes and 1 us for edges. Against
+   0.2 us, the codes and the sampled VTEMP are equal at tt sample 1 and at ff_hot sample 7, where
+   code 216 reads 217 either way, and the residues within 0.12 mV. The edges' bisection ends
+   within 0.031 LSB of an edge, where the decision is at the integrator's mercy: at tt, 1 us gives
+   the same worst edge (0.2968 LSB) and moves edge 127 by one bisection step, and 2 us moves edge
+   224 by one step as well (0.328 LSB).
+   converter_codes now takes 37 / 36 / 40 s a run at ss_cold / tt / ff_hot (means of 20 runs, two
+   at a time), about 0.62 of before, so about 30 core-minutes for CI's 60 runs: the aim of 15 is
+   not met. converter_edges takes 307 / 298 / 294 s a run at tt / ss_cold / ff_hot.
+68. **converter_code_accuracy is met at every corner** (item 57). converter_codes sims with 20
+   samples: ss_cold 1 LSB (sample 12, code 216 read as 217 with VTEMP sampled at 1.3543 V), tt
+   1 LSB (sample 12, the same code), ff_hot 1 LSB (samples 8 and 12, the same code), every other
+   run exact; ss_cold with --seed 7, 0 LSB in all 20. Each seed now draws another part than
+   before, since sar_dac's devices changed; the cell as first built met the row too, with 0 / 1 /
+   1 LSB at ss_cold / tt / ff_hot over 60 runs and 0 LSB with seed 7. The ones at code 216 come
+   from VTEMP in the top third of the code while the converter's upper edges sit 0.23 to 0.30 LSB
+   low (converter_edges sim at tt, edges 192 and 224). The pending row goes.
