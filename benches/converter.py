@@ -16,14 +16,23 @@ Modes:
 """
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+from siatherm import ngspice  # noqa: E402
+from siatherm.ngspice import cosim_text  # noqa: E402
+
 VREF = 1.6
 LSB = VREF / 256
 TCLK = 1.0 / 32768
 PERIOD = 14 * TCLK
+# Largest time steps. Between the logic's edges only op3 and the held plates move, over
+# microseconds, and the edges set their own steps. Against 0.2 us, 2 us left every code at the
+# code centres unchanged; the edges' bisection ends within 0.03 LSB of an edge, where 2 us moved
+# one edge by that step and 1 us gave the same worst edge.
+MAX_STEP_CODES = "2u"
+MAX_STEP_EDGES = "1u"
 T_START = 5e-6 + 1.4 * TCLK
 EDGE_CODES = (32, 64, 127, 128, 192, 224)
 EDGE_STEPS = 7
@@ -41,12 +50,6 @@ HOLD_VTEMP = 0.8
 
 
 # ---- deck --------------------------------------------------------------------
-
-def cosim_text():
-    """sar_ctrl_cosim with the image's path resolved (signoff resolves $ROOT only in plain decks)."""
-    with open(os.path.join(ROOT, "levels", "sar_ctrl_cosim.spice")) as f:
-        return f.read().replace("$ROOT", ROOT)
-
 
 def vsb_target_pwl(targets):
     """PWL of the target VTEMP: conversion k's value from 13 CLK into period k-1 (after its EOC)."""
@@ -66,8 +69,10 @@ def pulses_pwl(times, width=1e-6, edge=5e-9):
     return " ".join(points)
 
 
-def deck_text(header, netlist, targets, t_stop, rst_pwl, saves, measures, start_pwl=None, target_pwl=None):
+def deck_text(header, netlist, targets, t_stop, rst_pwl, saves, measures, start_pwl=None, target_pwl=None,
+              max_step=None):
     n = len(targets)
+    tran = f"tran 0.2u {t_stop:.9g}" + (f" 0 {max_step}" if max_step else "")
     start = f"PWL({start_pwl})" if start_pwl else f"PULSE(0 {{vccd}} {T_START:.9g} 5n 5n 1u {PERIOD:.9g} {n})"
     return f"""* Siatherm converter bench
 .include {header}
@@ -117,7 +122,7 @@ XCONV vdda vccd 0 vrefadc vtemp vcm clk rst_n start d7 d6 d5 d4 d3 d2 d1 d0 eoc 
 
 .control
 save {' '.join(saves)}
-tran 0.2u {t_stop:.9g}
+{tran}
 let vh = 0.5 * v(vccd)[0]
 if vecmax(v(xconv.sample)) lt vh
   echo "converter: ERROR: sar_ctrl never raised SAMPLE: is build/rtl/sar_ctrl.vvp built?"
@@ -142,17 +147,11 @@ def conversion_measures(n):
 
 
 def run_deck(name, text, rundir):
-    path = os.path.join(rundir, f"{name}.sp")
-    with open(path, "w") as f:
-        f.write(text)
-    p = subprocess.run(["ngspice", "-b", path], cwd=rundir, capture_output=True, text=True)
-    out = p.stdout + p.stderr
-    with open(os.path.join(rundir, f"{name}.log"), "w") as f:
-        f.write(out)
-    if p.returncode != 0 or re.search(r"^Error|fatal|ERROR", out, re.M):
-        print(f"converter: the simulation {name} failed (exit {p.returncode}); see {name}.log", file=sys.stderr)
+    try:
+        return ngspice.run_deck(name, text, rundir)
+    except ngspice.SimError as e:
+        print(f"converter: {e}", file=sys.stderr)
         sys.exit(1)
-    return out
 
 
 def conversions(out, n):
@@ -170,7 +169,7 @@ def convert(name, targets, header, netlist, rundir):
     t_stop = T_START + n * PERIOD
     text = deck_text(header, netlist, targets, t_stop, "0 0 20u 0 20.005u {vccd}",
                      ["v(vccd)", "v(vtemp)", "v(xconv.sample)", "v(eoc)"] + [f"v(d{i})" for i in range(8)],
-                     conversion_measures(n))
+                     conversion_measures(n), max_step=MAX_STEP_EDGES)
     return conversions(run_deck(name, text, rundir), n)
 
 
@@ -214,7 +213,7 @@ def codes(header, netlist, rundir):
     text = deck_text(header, netlist, targets, T_START + n * PERIOD, "0 0 20u 0 20.005u {vccd}",
                      ["v(vccd)", "v(vtemp)", "v(xconv.sample)", "v(eoc)", "v(xconv.top)", "v(xconv.vcms)",
                       "v(xconv.cmp_clk)"] + [f"v(d{i})" for i in range(8)],
-                     conversion_measures(n) + "\n" + "\n".join(extra))
+                     conversion_measures(n) + "\n" + "\n".join(extra), max_step=MAX_STEP_CODES)
     out = run_deck("codes", text, rundir)
     results = conversions(out, n)
     residues = [abs(float(m.group(1))) for m in re.finditer(r"^RESIDUE \d+ (\S+)", out, re.M)]
