@@ -7,14 +7,14 @@ core rail VCCD. The sensor is a double zero-temperature-coefficient (DZTC) core:
 nfet_g5v0d10v5 and a thin-oxide nfet_01v8, each diode-connected at its own ZTC bias, set a
 temperature-stable current through a res_high_po resistor, and a thick sense diode on a copy of
 that current gives the sensing voltage. A buffer and a gain stage of like resistors turn it into
-VTEMP (about 7 mV/°C, 0.1-1.5 V), which an 8-bit SAR converter (transmission-gate sampling, binary
+VTEMP (about 7 mV/°C, 0.1-1.5 V), which an 8-bit SAR converter (bottom-plate sampling through thick switches driven from VDDA, binary
 MIM array, StrongARM comparator, SystemVerilog control) digitises against a 1.6 V reference.
 
 The chain is built in transistors; ztc_core and op1 are drawn in Magic Tcl, DRC clean and LVS
 matched, and every bench simulates their capacitance-only extraction. sar_ctrl goes through the
 stock OpenROAD flow, and its routed netlist runs at transistor level in the power bench. A
-real-number SystemVerilog model, whose parameters the chain bench measures at each corner, is
-held to the transistor chain's codes, and the product's one-point trim in Python reads a part's
+real-number SystemVerilog model, whose parameters its own benches measure at each corner and
+which ships as one committed parameter file a corner, is held to the transistor chain's codes, and the product's one-point trim in Python reads a part's
 codes at 25 °C and sets TRIM. The datasheet is "Siatherm datasheet".
 
 ## Block diagram
@@ -124,7 +124,7 @@ The other targets are listed below.
 |---|---|
 | `make layout`, `make layout-png` | draws ztc_core and op1 into build/layout/, and their pictures doc/ztc_core.png and doc/op1.png |
 | `make flow`, `make flow-netlist`, `make flow-test` | sar_ctrl through ORFS into build/flow/work; regenerates levels/sar_ctrl_gates.spice from it; the testbench on the routed netlist |
-| `make model-params` | model/params-tt.txt from the chain bench's block simulations at tt |
+| `make model-params` | model/params-tt.txt, params-ss_cold.txt and params-ff_hot.txt from the model benches (model_afe, model_converter) at each corner; `MODEL_CORNERS=tt` for one |
 | `make model-transfer`, `make model-linearity`, `make model-parts` | the model's records: doc/model-transfer.md, doc/model-linearity.md, doc/model-parts.md |
 | `make product-trim`, `make product-trim-full` | the product trim at one corner, and its full run of 20 seeds at every corner into doc/product-trim.md |
 | `make plots` | doc/vtemp.png, doc/vref.png and doc/error.png from the last sign-off run |
@@ -151,7 +151,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which is 
 | levels/ | the levels above the cells: afe, siatherm, sar_ctrl's co-simulation wrapper and its routed gates (generated) |
 | benches/ | ngspice decks and command benches (trim, chain, product trim, converter), one a row or a budget |
 | rtl/ | sar_ctrl in SystemVerilog and its testbench; mk/rtl.mk builds them |
-| model/ | the real-number model, its runner and self-checking testbench, the tt parameters (generated) |
+| model/ | the real-number model, its runner and self-checking testbench, the parameters of each corner (generated) |
 | flow/ | sar_ctrl's ORFS configuration, constraints, run script, flow bench and SPICE netlister |
 | python/siatherm | the ZTC sweep, the extraction of the rows' figures, the nominal transfer, the product trim, the model's parameters |
 | signoff/ | the sign-off configuration, the locked limits (a copy), the pending list |
