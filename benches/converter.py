@@ -33,6 +33,12 @@ PERIOD = 14 * TCLK
 # one edge by that step and 1 us gave the same worst edge.
 MAX_STEP_CODES = "2u"
 MAX_STEP_EDGES = "1u"
+# The guard reads peaks of a few mV on nodes of a few fF. The default charge tolerance (10 fC)
+# lets a 1 fF node's edge pass with volts of local error, and the trapezoidal rule left nodes
+# ringing 4-9 mV from step to step for tens of us. Gear and 1e-17 C read every peak within
+# 0.5 mV of 10 ps steps, and halving the 0.2 us step moves them by 0.1 mV at most.
+GUARD_OPTIONS = "method=gear chgtol=1e-17"
+MAX_STEP_GUARD = "0.2u"
 T_START = 5e-6 + 1.4 * TCLK
 EDGE_CODES = (32, 64, 127, 128, 192, 224)
 EDGE_STEPS = 7
@@ -70,9 +76,11 @@ def pulses_pwl(times, width=1e-6, edge=5e-9):
 
 
 def deck_text(header, netlist, targets, t_stop, rst_pwl, saves, measures, start_pwl=None, target_pwl=None,
-              max_step=None):
+              max_step=None, options=None):
     n = len(targets)
     tran = f"tran 0.2u {t_stop:.9g}" + (f" 0 {max_step}" if max_step else "")
+    if options:
+        tran = f"option {options}\n{tran}"
     start = f"PWL({start_pwl})" if start_pwl else f"PULSE(0 {{vccd}} {T_START:.9g} 5n 5n 1u {PERIOD:.9g} {n})"
     return f"""* Siatherm converter bench
 .include {header}
@@ -337,7 +345,8 @@ def guard(header, netlist, rundir):
                   "let at3 = vecmax(time*(dv ge m3))",
                   f'echo "PAIR {i} {name} $&m1 $&m2 $&m3 $&at3"']
     text = deck_text(header, netlist, [GUARD_VTEMP, code_vtemp, GUARD_VTEMP], t_stop, rst, saves, "\n".join(lines),
-                     start_pwl=pulses_pwl([start1, start2, start3]), target_pwl=target)
+                     start_pwl=pulses_pwl([start1, start2, start3]), target_pwl=target,
+                     max_step=MAX_STEP_GUARD, options=GUARD_OPTIONS)
     out = run_deck("guard", text, rundir)
     results = conversions(out, 2)
     m = re.search(r"^RESETCASE (\S+) (\S+)", out, re.M)

@@ -84,7 +84,7 @@ or gate_p below VCCD/2; the bit switches start to close with ren above 0.3 V and
 |---|---|---|---|---|---|
 | SAMPLE falls | the top-plate switches open at once; gate_n falls after the delay chain and the shifter | t_gate_ns, st to gate_n at half swing | 28.0 ns | 37.9 ns | 24.8 ns |
 | SAMPLE falls | the bit switches close a margin after both sampling gates are off | gap_fall_ns, at least 3 ns | 16.8 ns | 34.6 ns | 10.9 ns |
-| SAMPLE rises | the top-plate switches close at once; the bit switches open only once the sampling gates conduct | gap_rise_ns, the time the plates float; negative, none | -1.95 ns | -2.76 ns | -1.59 ns |
+| SAMPLE rises | the top-plate switches close at once; the bit switches open only once the sampling gates conduct | gap_rise_ns, the time the plates float; negative, none | -2.04 ns | -2.92 ns | -1.64 ns |
 
 The sampling figures are taken 61 us after SAMPLE rises, two CLK, a third of what sar_ctrl gives.
 They are listed below, worst of the bench's cases; figures under 0.02 LSB are at the
@@ -92,9 +92,9 @@ simulation's resolution.
 
 | figure | tt | ss_cold | ff_hot | bound |
 |---|---|---|---|---|
-| sample_shortfall_lsb: plates from 0 V and from 1.6 V to 0.1, 0.8, 1.0 and 1.5 V | 0.0054 LSB | 0.0053 LSB | 0.013 LSB | 0.25 LSB |
-| settle_lsb: 0 V to 1.5 V, plates and TOP | 0.011 LSB | 0.0050 LSB | 0.015 LSB | 0.25 LSB |
-| droop_lsb at 125 C | 0.0012 LSB | 0.0018 LSB | 0.011 LSB | 0.2 LSB |
+| sample_shortfall_lsb: plates from 0 V and from 1.6 V to 0.1, 0.8, 1.0 and 1.5 V | 0.0092 LSB | 0.0085 LSB | 0.0089 LSB | 0.25 LSB |
+| settle_lsb: 0 V to 1.5 V, plates and TOP | 0.012 LSB | 0.012 LSB | 0.015 LSB | 0.25 LSB |
+| droop_lsb at 125 C | 0.0085 LSB | 0.0007 LSB | 0.0075 LSB | 0.2 LSB |
 | mean VDDA current, 1 kS/s | 0.021 uA | 0.0080 uA | 0.043 uA | |
 
 ### 5.2 sar_comp

@@ -586,3 +586,54 @@ ZTC sweep ("ZTC sweep of the Siatherm core", `make ztc`).
    1 LSB at ss_cold / tt / ff_hot over 60 runs and 0 LSB with seed 7. The ones at code 216 come
    from VTEMP in the top third of the code while the converter's upper edges sit 0.23 to 0.30 LSB
    low (converter_edges sim at tt, edges 192 and 224). The pending row goes.
+
+87. **The guard bench read the integrator's ringing as overstress** (converter_guard sim at
+   ff_hot; its deck rerun by hand with every node saved, against a rerun with 10 ps steps in six
+   windows of 100 ns around the peaks). Causes: under the trapezoidal rule a node held by a
+   conducting device rang 4-9 mV from step to step for tens of us after an edge (bb0 at 1.9845 V
+   and late_c at -0.009 V through the 1 kS/s idle), and the default charge tolerance of 10 fC let
+   the edges of nodes of a few fF pass with large local error. The bench read 2.0096 / 2.0312 /
+   2.0312 V (start, reset, whole run) where 10 ps steps read 2.0118 / 2.0192 / 2.0223 V. Fix: the
+   guard integrates with gear, a charge tolerance of 1e-17 C and a 0.2 us step limit. It then
+   reads 2.0113 / 2.0191 / 2.0223 V, and at a 0.1 us limit 2.0113 / 2.0190 / 2.0223 V. A run takes
+   87-99 s, against 46-51 s, so the guard's six runs in CI (three corners, each also at 125 C)
+   cost about 9 core-minutes instead of 5. The peaks in the six windows stay at 10 ps steps, so
+   they are real. At ff_hot, in order of size:
+   - bot4 falls to -42 mV as the trial of bit 3 grounds bot3 in 2 ns and TOP drops 0.1 V;
+     bot4's 0.42 um ground switch cannot hold it (XRP4, XGN4, XSP4, 2.022 V). At every other
+     trial sar_comp's clock kicks TOP down by 45 mV in a few ns and the grounded plates follow
+     by 6-8 mV (1.986-1.988 V).
+   - ng3 and ng4 at 2.019 V as SAMPLE rises on the reset (XND4, XGN4), 2.012 V on the other
+     rises: renb's 0.3 ns rise through XNTP and XND.
+   - sense at -32 mV as gate_n falls at each SAMPLE fall (XSBP, 2.012 V).
+   - late_a and late_b 24-27 mV past the rails as the margin stage switches (XMLP, 2.008-2.011 V).
+   - pg7 at -11 mV, ren at 1.990 V, renb at -4 mV in the trials (1.984-1.996 V).
+
+88. **First attempt on the guard's events: a thick inverter for sense_b, renb slow on both edges**
+   (converter_guard sim at ff_hot). XSBP and XSBN became nfet/pfet_g5v0d10v5, and renb's inverter
+   0.42/1 um devices with 34 fF. sense's dip and the ng kick at SAMPLE's rise left the count, but
+   the weak NMOS let the trials' bit-switch edges kick renb to -22 mV (XSR1P, 2.0016 V). Figures
+   2.0076 / 2.0100 / 2.0220 V (start at XMLP, reset at XMLP, whole run at XSP4).
+
+89. **Second attempt: the margin stage thick, renb's NMOS strong again** (converter_guard sim at
+   ff_hot). With XMDP, XMDN, XMLP and XMLN thick, late_b was held low by a weak thick NMOS, and
+   ren's fall as SAMPLE rose kicked it to -72 mV under XRTP's gate (2.0517 V); sense_b, now driven
+   by thick devices, rose to 2.0022 V. Figures 2.0022 / 2.0514 / 2.0529 V. The margin stage went
+   back to thin devices.
+
+90. **Open: thin devices of sar_dac above 1.98 V at ff_hot, third attempt** (rows
+   converter_thin_at_start, converter_thin_in_reset and converter_thin_whole_run; item 46).
+   The cell keeps item 88's thick sense_b inverter and renb's slow rise (0.42/1 um PMOS into
+   34 fF) with its 0.84 um NMOS. converter_guard sims: ff_hot 2.0076 / 2.0103 / 2.0223 V (start
+   at XMLP, reset at XMLP, whole run at XRP4 at 1347.79 us), against 2.0113 / 2.0191 / 2.0223 V
+   before on the same bench; tt 1.8377 / 1.8333 / 1.8536 V and ss_cold 1.7136 / 1.6653 /
+   1.7431 V pass. What remains cannot reach 1.98 V by edge rates and capacitors: with VCCD itself
+   at 1.98 V the row admits no excursion past either rail, and the bottom plates follow every fast
+   step of TOP, from sar_comp's clock and from the trials, below ground under thin gates held at
+   VCCD. The way left is the one of sar_comp (item 63): the bit switches (XSP, XRP, XGN) in thick
+   oxide, so that the bottom plates meet no thin gate, and the bit-switch and ren drivers on a rail
+   below VCCD; the reference PMOS must then be sized again against the comparator's kick
+   (converter_edges). On this cell a 0.1 us step limit reads 2.0076 / 2.0102 / 2.0223 V, and TOP's
+   three minima are unchanged. The sar_dac rows stay met at every corner (gap_rise_ns -2.04 /
+   -2.92 / -1.64 ns at tt / ss_cold / ff_hot, against -1.95 / -2.76 / -1.59 ns), and so do
+   converter_codes with three samples at tt and ff_hot (0 LSB) and startup at ff_hot.
