@@ -10,7 +10,7 @@ intercept c = VTEMP + 4 VSB on a capacitor during reset and then sets VSB = (c -
 every conversion's input lands on its target; the figures use VTEMP as sampled at SAMPLE's fall.
 
 Modes:
-  edges    bisection of six code edges, all in each transient, seven transients in sequence
+  edges    bisection of six code edges, all in each transient, five transients in sequence
   codes    five inputs at code centres in one transient (the mismatch row's run)
   guard    TOP and thin devices over starts, a reset in the trials, idle and SAMPLE's rise
 """
@@ -29,8 +29,9 @@ TCLK = 1.0 / 32768
 PERIOD = 14 * TCLK
 # Largest time steps. Between the logic's edges only op3 and the held plates move, over
 # microseconds, and the edges set their own steps. Against 0.2 us, 2 us left every code at the
-# code centres unchanged; the edges' bisection ends within 0.03 LSB of an edge, where 2 us moved
-# one edge by that step and 1 us gave the same worst edge.
+# code centres unchanged. Within a few hundredths of an LSB of an edge the decision follows the
+# step sequence: at ff_hot 1 us reads edge 224 up to 0.09 LSB lower than 0.2 us does, which the
+# edges row's 0.5 LSB bound carries.
 MAX_STEP_CODES = "2u"
 MAX_STEP_EDGES = "1u"
 # The guard reads peaks of a few mV on nodes of a few fF. The default charge tolerance (10 fC)
@@ -41,8 +42,12 @@ GUARD_OPTIONS = "method=gear chgtol=1e-17"
 MAX_STEP_GUARD = "0.2u"
 T_START = 5e-6 + 1.4 * TCLK
 EDGE_CODES = (32, 64, 127, 128, 192, 224)
-EDGE_STEPS = 7
-EDGE_SPAN = 2.0
+# Bisection over k +- 0.5 LSB, the row's own bound, in five steps to 1/32 LSB. An end of the
+# window that no conversion has confirmed is moved out by a whole LSB when the bisection runs
+# into it, so an edge beyond the window is still found, in more steps.
+EDGE_SPAN = 0.5
+EDGE_STEPS = 5
+EDGE_STEPS_LIMIT = 15
 CENTRE_CODES = (34, 104, 216, 128, 160)
 GUARD_VTEMP = 1.41
 GUARD_CODE = 0xE3
@@ -76,12 +81,15 @@ def pulses_pwl(times, width=1e-6, edge=5e-9):
 
 
 def deck_text(header, netlist, targets, t_stop, rst_pwl, saves, measures, start_pwl=None, target_pwl=None,
-              max_step=None, options=None):
+              max_step=None, options=None, clock_pin=True):
     n = len(targets)
     tran = f"tran 0.2u {t_stop:.9g}" + (f" 0 {max_step}" if max_step else "")
     if options:
         tran = f"option {options}\n{tran}"
     start = f"PWL({start_pwl})" if start_pwl else f"PULSE(0 {{vccd}} {T_START:.9g} 5n 5n 1u {PERIOD:.9g} {n})"
+    # CLK feeds only sar_ctrl's ideal input bridge: without the pin's 40 ps RC the bench saves
+    # 6 % of its time points, and the crossings move by 28 ps
+    clock = "XCLK clks clk logic_pin" if clock_pin else "RCLK clks clk 1m"
     return f"""* Siatherm converter bench
 .include {header}
 .include {netlist}
@@ -118,7 +126,7 @@ BVSB vsb 0 V = v(hold)*{(INTERCEPT - HOLD_VTEMP) / 4:.6f} + (1 - v(hold))*(v(cho
 
 * ---- logic pins, 5 ns edges ----
 VCLKS clks 0 PULSE(0 {{vccd}} 5u 5n 5n {{0.5*tclk-5n}} {{tclk}})
-XCLK clks clk logic_pin
+{clock}
 VRSTS rsts 0 PWL({rst_pwl})
 XRST rsts rst_n logic_pin
 VSTARTS starts 0 {start}
@@ -185,10 +193,15 @@ def convert(name, targets, header, netlist, rundir):
 
 def edges(header, netlist, rundir):
     """Bisection in VTEMP of each edge k: code >= k above it. Prints the worst distance in LSB."""
+    n = len(EDGE_CODES)
     low = [(k - EDGE_SPAN) * LSB for k in EDGE_CODES]
     high = [(k + EDGE_SPAN) * LSB for k in EDGE_CODES]
-    miss = [0.0] * len(EDGE_CODES)
-    for step in range(EDGE_STEPS):
+    low_seen = [False] * n
+    high_seen = [False] * n
+    miss = [0.0] * n
+    step = 0
+    steps_left = EDGE_STEPS
+    while steps_left > 0:
         wanted = [0.5 * (a + b) for a, b in zip(low, high)]
         targets = [w - m for w, m in zip(wanted, miss)]
         results = convert(f"edges{step}", targets, header, netlist, rundir)
@@ -197,8 +210,25 @@ def edges(header, netlist, rundir):
             miss[i] = vs - targets[i]
             if code >= EDGE_CODES[i]:
                 high[i] = min(high[i], vs)
+                high_seen[i] = True
             else:
                 low[i] = max(low[i], vs)
+                low_seen[i] = True
+        step += 1
+        steps_left -= 1
+        if steps_left > 0 or all(low_seen) and all(high_seen):
+            continue
+
+        # an end of the window that no conversion confirmed moves out by 1 LSB
+        if step + EDGE_STEPS > EDGE_STEPS_LIMIT:
+            print(f"converter: an edge lies outside k +- {EDGE_SPAN + 2} LSB", file=sys.stderr)
+            sys.exit(1)
+        for i in range(n):
+            if not low_seen[i]:
+                low[i] -= 1.0 * LSB
+            if not high_seen[i]:
+                high[i] += 1.0 * LSB
+        steps_left = EDGE_STEPS
     worst = 0.0
     for i, k in enumerate(EDGE_CODES):
         edge = 0.5 * (low[i] + high[i])
@@ -221,7 +251,8 @@ def codes(header, netlist, rundir):
     text = deck_text(header, netlist, targets, T_START + n * PERIOD, "0 0 20u 0 20.005u {vccd}",
                      ["v(vccd)", "v(vtemp)", "v(xconv.sample)", "v(eoc)", "v(xconv.top)", "v(xconv.vcms)",
                       "v(xconv.cmp_clk)"] + [f"v(d{i})" for i in range(8)],
-                     conversion_measures(n) + "\n" + "\n".join(extra), max_step=MAX_STEP_CODES)
+                     conversion_measures(n) + "\n" + "\n".join(extra), max_step=MAX_STEP_CODES,
+                     clock_pin=False)
     out = run_deck("codes", text, rundir)
     results = conversions(out, n)
     residues = [abs(float(m.group(1))) for m in re.finditer(r"^RESIDUE \d+ (\S+)", out, re.M)]

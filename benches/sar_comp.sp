@@ -6,7 +6,9 @@ sar_comp bench: offset, resolution time, average current and noise estimate of t
 *   vrail_v    the internal rail VR at rest.
 *   tres_ns    CLK rising (50 %) to OUT settled (90 % or 10 % of VCCD) with 1 mV overdrive, worse
 *              of a rising and a falling decision, controller timing (CLK high 15.26 us).
-*   iavg_ua    mean VCCD current over 1 ms holding one conversion's 8 decisions (1 kS/s).
+*   iavg_ua    mean VCCD current over 1 ms holding one conversion's 8 decisions (1 kS/s): the
+*              first 400 us simulated, the idle rest at the current of 5-15 us, before the
+*              first decision.
 *   noise_mv   input-referred rms noise, estimated: .noise of a second copy frozen in its
 *              evaluation bias (CLK high, latch outputs held 0.2 V below VR) gives the input-
 *              referred density S of the pair and cross-coupled NMOS; the StrongARM integrates
@@ -81,8 +83,11 @@ if mismatch eq 0
   let vrail_v = v(x1.vr)[0]
   echo "vrail_v = $&vrail_v"
 
-* ---- resolution and current: one conversion's 8 decisions at controller timing in 1 ms ------
-* +1 mV at the first decision (OUT rises), -1 mV from the second (OUT falls)
+* ---- resolution and current: one conversion's 8 decisions at controller timing --------------
+* +1 mV at the first decision (OUT rises), -1 mV from the second (OUT falls). The decisions end
+* at 244 us and by 400 us the current is within 0.5 nA of its idle level. The idle rest of the
+* millisecond is taken at the idle current before the first decision: at 10 ns steps it held
+* 60 % of the plain run's time points, and it moves iavg_ua by 0.1 %.
   let vp = vcm + 1m
   let vm = vcm - 1m
   set vp = "$&vp"
@@ -90,7 +95,7 @@ if mismatch eq 0
   alter @VINP[pwl] = [ 0 $vp 30u $vp 30.001u $vm 1m $vm ]
   alter @VCLK[pulse] = [ 0 $vdd 15.25u 2n 2n 15.26u 30.52u 8 ]
   save v(out) v(clk) v(x1.on) v(x1.vr) i(VDD)
-  tran 10n 1m
+  tran 10n 400u
   meas tran vr0 find v(x1.vr) at=15u
   let vh = $vdd/2
   let v90 = 0.9*$vdd
@@ -108,7 +113,10 @@ if mismatch eq 0
   echo "tres_ns = $&tres_ns"
   let t_int_ns = 1e9*t_on
   echo "t_int_ns = $&t_int_ns"
-  meas tran qdd integ i(VDD) from=0 to=1m
+  meas tran qdd_run integ i(VDD) from=0 to=400u
+  meas tran qdd_idle integ i(VDD) from=5u to=15u
+  let qdd = qdd_run + 60*qdd_idle
+  echo "qdd = $&qdd"
   let iavg_ua = -qdd/1m*1e6
   echo "iavg_ua = $&iavg_ua"
 
