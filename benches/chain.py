@@ -22,6 +22,10 @@ TCLK        = 1.0 / 32768        # s
 CONVERSIONS = 3
 TRIM        = 32
 RSEL        = 4
+T_START     = 60e-6              # s, first START
+T_STOP      = 2.5e-3             # s, 23 us after the third EOC falls
+T_END       = 2.49e-3            # s, VREF5 and the core current read
+MAX_STEP    = 2e-6               # s
 
 
 # ---- deck --------------------------------------------------------------------
@@ -65,10 +69,10 @@ XT3 trim3s trim3 logic_pin
 XT4 trim4s trim4 logic_pin
 XT5 trim5s trim5 logic_pin
 
-* ---- CLK 32.768 kHz, RST_N released at 20 us, START 1 us wide every 1 ms from 150 us ----
+* ---- CLK 32.768 kHz, RST_N released at 20 us, START 1 us wide every 1 ms from 60 us ----
 Vclk clks 0 PULSE(0 {{vccd}} 5u 5n 5n {{0.5*tclk-5n}} {{tclk}})
 Vrst rsts 0 PWL(0 0 20u 0 20.005u {{vccd}})
-Vstart starts 0 PULSE(0 {{vccd}} 150u 5n 5n 0.99u 1m)
+Vstart starts 0 PULSE(0 {{vccd}} {T_START:.9g} 5n 5n 0.99u 1m)
 XCLK clks clk logic_pin
 XRST rsts rst_n logic_pin
 XSTART starts start logic_pin
@@ -81,7 +85,9 @@ VIBO ibout 0 1.0
 .options klu method=gear
 .control
 save v(vtemp) v(vref5) i(vibo) v(xsia.xconv.sample) v(eoc) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 0.5u 2.62m
+* Steps up to 2 us: a 0.5 us limit set a third of the time points, and the codes and the sampled
+* VTEMP are the same under both
+tran 0.5u {T_STOP:.9g} 0 {MAX_STEP:.9g}
 let vh = 0.5 * vccd_c
 if vecmax(v(xsia.xconv.sample)) lt vh
   echo "chain: ERROR: sar_ctrl never raised SAMPLE"
@@ -93,8 +99,8 @@ let code = code + 8*(v(d3) gt vh) + 4*(v(d2) gt vh) + 2*(v(d1) gt vh) + (v(d0) g
 meas tran ts{k} when v(xsia.xconv.sample)=$&vh fall={k}
 meas tran vs{k} find v(vtemp) at=ts{k}
 echo "conversion_{k} = $&dout{k} $&vs{k}"''' for k in range(1, CONVERSIONS + 1))}
-meas tran vref5_end find v(vref5) at=2.6m
-meas tran ibout_end find i(vibo) at=2.6m
+meas tran vref5_end find v(vref5) at={T_END:.9g}
+meas tran ibout_end find i(vibo) at={T_END:.9g}
 echo "vref5_end = $&vref5_end"
 echo "ibout_end = $&ibout_end"
 .endc

@@ -49,10 +49,10 @@ XT2 trim2s trim2 logic_pin
 XT3 trim3s trim3 logic_pin
 XT4 trim4s trim4 logic_pin
 XT5 trim5s trim5 logic_pin
-* CLK 32.768 kHz, RST_N released at 20 us, START 1 us wide every 1 ms from 60 us
+* CLK 32.768 kHz, RST_N released at 20 us, START 1 us wide every 1 ms from 30 us
 Vclk clks 0 PULSE(0 {vccd} 5u 5n 5n {0.5*tclk-5n} {tclk})
 Vrst rsts 0 PWL(0 0 20u 0 20.005u {vccd})
-Vstart starts 0 PULSE(0 {vccd} 60u 5n 5n 0.99u 1m)
+Vstart starts 0 PULSE(0 {vccd} 30u 5n 5n 0.99u 1m)
 XCLK clks clk logic_pin
 XRST rsts rst_n logic_pin
 XSTART starts start logic_pin
@@ -63,21 +63,22 @@ VIBO ibout 0 1.0
 
 .control
 save i(vdda) i(vccd) i(vrefs) i(vibo) v(vref5) v(xsia.xconv.sample) v(eoc)
-tran 0.5u 1.07m
+* Steps up to 2 us: a 0.5 us limit set a sixth of the time points, and the figures are the same
+tran 0.5u 1.035m 0 2u
 let vh = 0.5 * vccd_c
 * the gates convert: SAMPLE falls and EOC rises
-meas tran sample_low min v(xsia.xconv.sample) from=60u to=1.06m
-meas tran eoc_high max v(eoc) from=60u to=1.06m
+meas tran sample_low min v(xsia.xconv.sample) from=30u to=1.03m
+meas tran eoc_high max v(eoc) from=30u to=1.03m
 if (sample_low gt vh) or (eoc_high lt vh)
   echo "power: ERROR: sar_ctrl's gates did not convert (SAMPLE never fell or EOC never rose)"
   quit 1
 end
-* one whole period, from the first START (60 us) to the second (1.06 ms)
-meas tran ia avg i(vdda) from=60u to=1.06m
-meas tran ic avg i(vccd) from=60u to=1.06m
-meas tran ir avg i(vrefs) from=60u to=1.06m
-meas tran v5end find v(vref5) at=1.06m
-meas tran iend find i(vibo) at=1.06m
+* one whole period, from the first START (30 us) to the second (1.03 ms)
+meas tran ia avg i(vdda) from=30u to=1.03m
+meas tran ic avg i(vccd) from=30u to=1.03m
+meas tran ir avg i(vrefs) from=30u to=1.03m
+meas tran v5end find v(vref5) at=1.03m
+meas tran iend find i(vibo) at=1.03m
 let idd = -(ia + ic)*1e6
 let ida = -ia*1e6
 let idc = -ic*1e6

@@ -31,6 +31,7 @@ EOC_FALL      = 13.6 * TCLK           # START to EOC falling, CLK edge 11 of a c
 PAUSE         = 13.8 * TCLK           # START to the pause after it, 0.2 CLK before the next START
 TRIM_DELAY    = 1e-6                  # pause to the TRIM pins' step
 EDGE          = 5e-9                  # the pins' source edges
+MAX_STEP      = 2e-6                  # the transient's step limit
 TEMPS         = (-40, 25, 125)        # C
 SETTLE_TOL_UV = 10.0                  # VTEMP between the two conversions after a TRIM step
 RTL_IMAGE     = os.path.join(ROOT, "build", "rtl", "sar_ctrl.vvp")
@@ -174,7 +175,7 @@ class Session:
         pause = T_START + (self.done - 1) * PERIOD + PAUSE
         self.command("delete all")
         self.command(f"stop when time > {pause:.9g}")
-        out = self.command("resume" if first > 1 else "tran 0.5u 1")
+        out = self.command("resume" if first > 1 else f"tran 0.5u 1 0 {MAX_STEP:.9g}")
         if "condition met" not in out:
             raise BenchError(f"ngspice at {self.temp} C did not reach {pause * 1e3:.4f} ms; "
                              f"see {self.log.name}")
