@@ -12,12 +12,13 @@ dc temp -40 125 5
 wrdata tempco.txt v(vtemp) v(vref5) v(vref18) v(xafe.vsense) v(xafe.vsb) i(vibo)
 
 * RSEL steps at 25 C, from RSEL 4 to 0, 3, 5 and 7 (Siatherm review table, R1 and R7)
-* Each operating point is its own plot, so values cross between them as variables.
-option temp=25
-op
-let vcc = v(vccd)
+* Each operating point is its own plot, so values cross between them as variables. RSEL 4 at
+* 25 C is the sweep's point 13, solved from a cold start as an operating point is.
+let vcc = v(vccd)[13]
 set vccs = "$&vcc"
-set v4 = "$&v(vtemp)"
+let vtemp25 = v(vtemp)[13]
+set v4 = "$&vtemp25"
+option temp=25
 alter VRS2 = 0
 op
 set v0 = "$&v(vtemp)"
