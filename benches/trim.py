@@ -32,6 +32,7 @@ def deck_text(header, netlist, edge_code, k_nom, step_nom, steps):
     """The whole trim in one deck. steps: also the TRIM step at -40 and 125 C (nominal runs)."""
     set_trim = set_trim_lines()
     set_trim_indented = set_trim_lines("  ")
+    set_trim_nested = set_trim_lines("    ")
     step_lines = f"""* 4. the TRIM step at -40 and 125 C, from TRIM 0 and 63
 option temp=-40
 let k = 0
@@ -87,9 +88,11 @@ echo "r_search_$kk = $&v(vtemp)"
 let ck = floor(v(vtemp)/{LSB})
 if ck ge {edge_code}
   set hi = "$kk"
+  set vhi = "$&v(vtemp)"
   set dir = -1
 else
   set lo = "$kk"
+  set vlo = "$&v(vtemp)"
   set dir = 1
 end
 set found = 0
@@ -105,11 +108,13 @@ while $found lt 1
   let ck = floor(v(vtemp)/{LSB})
   if ck ge {edge_code}
     set hi = "$kk"
+    set vhi = "$&v(vtemp)"
     if $dir gt 0
       set found = 1
     end
   else
     set lo = "$kk"
+    set vlo = "$&v(vtemp)"
     if $dir lt 0
       set found = 1
     end
@@ -128,13 +133,19 @@ end
 echo "r_trim = $&trim"
 set trimv = "$&trim"
 
-* 3. after trim at 25, -40 and 125 C, and before it at -40 and 125 C; the pins still hold the
-*    last TRIM searched, whose point serves when the trim chose it
-if $trimv ne $kk
-  let k = $trimv
-{set_trim_indented}  op
+* 3. after trim at 25, -40 and 125 C, and before it at -40 and 125 C. The trim chooses one of
+*    the two TRIM codes that enclose the edge, both searched at 25 C: their points serve.
+if $trimv eq $hi
+  echo "r_after_25 = $vhi"
+else
+  if $trimv eq $lo
+    echo "r_after_25 = $vlo"
+  else
+    let k = $trimv
+{set_trim_nested}    op
+    echo "r_after_25 = $&v(vtemp)"
+  end
 end
-echo "r_after_25 = $&v(vtemp)"
 let k = $trimv
 option temp=-40
 {set_trim}op

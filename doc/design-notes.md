@@ -637,3 +637,170 @@ ZTC sweep ("ZTC sweep of the Siatherm core", `make ztc`).
    three minima are unchanged. The sar_dac rows stay met at every corner (gap_rise_ns -2.04 /
    -2.92 / -1.64 ns at tt / ss_cold / ff_hot, against -1.95 / -2.76 / -1.59 ns), and so do
    converter_codes with three samples at tt and ff_hot (0 LSB) and startup at ff_hot.
+
+## CI within its budget
+
+One run of each costly bench at tt (signoff sims, several at once on 8 cores), times the runs that
+CI makes, put the sign-off at about 250 core-minutes: converter_codes 47, trim 44, chain 34,
+product_trim 34, converter_edges 18, power 13, guard 9, sar_comp 7 and the other decks 28. The
+items below made the benches cheaper, or found no saving.
+
+91. **The trim bench solved the trimmed TRIM at 25 C twice** (trim sims at tt, ss_cold and ff_hot,
+   two seeds each, and the nominal runs: 9 of 9 runs). Cause: the deck reused only the last TRIM
+   searched. The trim always chooses one of the two codes that enclose the edge, and the walk
+   ends on the lower one when it walks down. Fix: the search keeps VTEMP at both enclosing codes,
+   and after_25 is read from them. That gives 7 operating points in place of 8 a sample run, and
+   11 in place of 12 at a nominal corner (10 in place of 11 at tt). The printed figures and every
+   r_ line of the nine logs are unchanged. A tt sample 1 deck rerun by hand took 19.7 s of
+   processor time in place of 29.9 s (load average about 2).
+
+92. **tempco solved RSEL 4 at 25 C twice** (tempco sims at tt and ff_hot). Cause: the deck ran an
+   operating point at 25 C that the temperature sweep already holds as its point 13, and each
+   sweep point is solved from a cold start like any operating point. Fix: v4 and VCCD are read from
+   the sweep. tempco.txt is byte-identical and every printed figure is unchanged. The tt deck rerun
+   by hand took 86.6 s in place of 96.2 s (load average 3 to 4).
+
+93. **Every warm point of a DC sweep falls back to a cold solve** (scratch decks from the trim
+   bench's tt sample 1 deck). A `dc` step of VDDA as small as 10 uV still costs about 1,400 Newton
+   iterations. The fallback happens with KLU and with Sparse, with itl2 from 20 to 3,000, with
+   bypass=0 and with any pivrel or pivtol tried. The trouble is the first point solved by gmin
+   stepping. When that first point is solved by plain Newton from nodesets taken from the exact
+   solution, the warm points converge in about 7 iterations each. A DC sweep of a TRIM pin
+   across a level shifter's flip then still falls back to cold solves at 8 of 19 points. Item 59's
+   reading that the latches cause the gmin steps is therefore incomplete: without nodesets, every
+   warm point fails.
+
+94. **A warm start lands up to 0.46 mV off at the default reltol** (the same scratch decks).
+   Starting from nodesets at 25 C, the operating point at 27 C came out at 0.668048 V where the cold
+   solve gives 0.668485 V. A warm `dc temp` from 25 to 125 C in steps of 5 C cost 206 iterations in
+   place of about 21,600, but its points were as much as 457 uV off the cold ones. The high-gain
+   loops let Newton's step pass reltol = 1e-3 before VTEMP is settled. With reltol 1e-5 the warm
+   points were within 6.7 uV, and with 1e-6 within 1.14 uV, at 223 iterations. Cold operating
+   points agree to 1e-10 V across every gmin setting tried. A warm start is only safe with a
+   tighter reltol, checked against cold solves at every corner, and in one deck it needs nodesets,
+   which only a second ngspice run can supply.
+
+95. **Other fallbacks give wrong operating points** (the same scratch decks). optran alone gave
+   0.66687 V against 0.66848 V. gminsteps=0 with source stepping gave one sweep point at
+   0.59487 V, the false state of item 50. Spice3 gmin stepping (gminsteps=10) failed at all three
+   points and finished 49 nV off. The front end's operating points stay on dynamic gmin stepping.
+
+96. **stuck: the alive runs are settled at 99 us, and the control run drifts** (stuck sims at tt and
+   ff_hot, the waveforms kept in a scratch copy). In the alive runs, VREF5 at 99 us equals its
+   199 us value to 1 uV and I/4 matches within 0.05 %. In the control run, VREF5 creeps from 3.2 to
+   6.4 mV (tt) and from 8.1 to 15.5 mV (ff_hot) between 99 and 199 us. Ending the three alive runs at
+   100 us would save about a third of the bench, but it moves the printed ib figure by up to 0.05 %.
+   The bench keeps 200 us for every run.
+
+97. **A change of TRIM cannot start warm** (scratch decks from the trim bench's tt sample 1 deck).
+   The 25 C operating point at TRIM 31 was solved from nodesets taken from the exact TRIM 32
+   solution, plain Newton first and reltol 1e-6. It fell back to gmin stepping (1,620 iterations)
+   with every node set, with the level shifters and TRIM pins left free, and with the level
+   shifters' nodes set to the states of code 31. The nodes of the trim DAC's switched units still
+   carry code 32's values. The search points therefore stay cold. The result after the fallback
+   was right: 0.650993 V, as in the cold search.
+
+98. **A warm `dc temp` fails below about -10 C** (the same scratch decks, TRIM 32 from exact
+   nodesets, reltol 1e-6). From 25 up to 125 C in 5 C steps all 21 points converge warm, in 223
+   iterations. From 25 down to -40 C the points from -15 C on fall back to gmin stepping, one after
+   another (6 fallbacks, about 10,000 iterations), and itl2 = 400 does not help. The values stay
+   right: -40 C gives 0.208473 V, as the cold point does. Two more traps were seen. First, a
+   second sweep in the same circuit starts from the last solution and not from the nodesets, so
+   it fails after a sweep that ended at 125 C. Second, the fixture's noopiter returns after each
+   analysis, so each sweep needs its own `optran 1 1 1 100n 10u 0`. A circuit loaded a second time
+   with `source` in the same ngspice run draws the same mismatch (VTEMP equal to 11 digits), and
+   costs about 2 to 4 s a load.
+
+99. **The two-run warm trim bench was dropped** (trim sim at tt with --samples 2, the two-run
+   deck). Each chosen TRIM needs its own circuit with its own nodesets, because of item 97, and
+   the -40 C end still costs cold solves, because of item 98. The three tt runs took 410 s of
+   processor time (load average about 3), where the 7-point deck takes 19.7 s for tt sample 1.
+   With the -40 C points left cold, a warm route to 125 C alone would save two cold points in a
+   sample run. The extra ngspice start and circuit loads would cost about as much.
+   benches/trim.py stays at the 7-point deck of item 91.
+
+100. **converter_codes' time points follow the logic's edges** (codes deck of tt sample 1, rerun by
+   hand with every logic node saved: 11,941 accepted and 3,142 rejected points, 43 s). Grouped by
+   the edge that each point follows, they are listed below.
+
+   | what the points follow | clusters | points each | points | share |
+   |---|---|---|---|---|
+   | CLK falling, CMP_CLK rising (a decision) | 40 | 105 | 4,193 | 35 % |
+   | CLK rising, CMP_CLK falling, B moving | 40 | 80-110 | 3,234 | 27 % |
+   | SAMPLE rising, with EOC and D | 6 | 220 | 1,343 | 11 % |
+   | SAMPLE falling | 5 | 200 | 997 | 8 % |
+   | idle CLK edges | 50 | 31 | 1,636 | 14 % |
+   | START edges | 10 | 22 | 221 | 2 % |
+
+   After every edge the step restarts near 0.01-0.1 ns and doubles up to the limit, about 18
+   points a restart that no tolerance sets: trtol 20 and itl4 30 left the count unchanged to the
+   point. The pre-roll and the tail together hold under 8 %, so nothing that keeps the five
+   conversions and their CLK can halve the run.
+101. **Smooth CLK edges break the co-simulation** (codes deck, tt sample 1, by hand). A CLK written
+   as a B-source with raised-cosine edges, to set no breakpoints, made ngspice reject time points
+   after d_cosim had run at them: "Error: time reversal in Icarus Shim VPI", 23 times. Logic inputs
+   keep their PWL and PULSE sources.
+102. **converter_codes drives CLK without the pin's RC** (codes deck of tt sample 1, by hand, and
+   converter_codes sims at tt, ss_cold and ff_hot with 2 samples). CLK feeds only sar_ctrl's ideal
+   input bridge, and the pin model's 40 ps time constant cost points at every CLK edge while it
+   moved the crossings by 28 ps. Driven from its 5 ns source the deck took 11,264 points and 39.2 s
+   against 11,941 and 43.0 s. Every code is equal and the sampled VTEMP within 0.010 mV. residue_mv
+   moves by up to 0.19 mV (ff_hot sample 1), since it reads TOP at one time point where it rings by
+   some 0.3 mV (item 70). Edges and guard keep the pin model.
+103. **The residue before a decision does not locate a code edge** (converter_edges at ff_hot, the
+   first and last bisection decks rerun by hand with TOP, VCMS and sar_comp's nodes saved). TOP -
+   VCMS averaged over 3 us before the deciding CMP_CLK rise gives the array's level to 0.1 mV, but
+   sar_comp's clock kicks TOP down by 2 to 17 mV and the plates recover while the pair integrates,
+   so the flip lies -0.05 to 1.40 mV from zero residue, up to 0.30 LSB. A secant through the latch's
+   differential voltage missed by 0.01 to 0.05 LSB. The edges bench keeps its bisection.
+104. **converter_edges bisects k +- 0.5 LSB in five steps** (converter_edges sims at tt, ss_cold and
+   ff_hot). Seven transients over k +- 2 LSB reached a bracket of 1/32 LSB; the row's bound is
+   0.5 LSB, so five transients over k +- 0.5 LSB reach the same bracket. An end of the window that
+   no conversion confirms moves out by 1 LSB with five more transients, so an edge beyond it is
+   still found. At tt every edge equals the seven-step figure within 0.001 LSB; a run takes 238 to
+   254 s against about 363 s.
+105. **At 1 us steps an input within a few hundredths of an LSB of an edge is decided by the
+   integrator** (converter_edges at ff_hot, decks rerun by hand). The same inputs decided edge 224
+   as 223 in the seven-step run and as 224 in the five-step run, 10 uV apart; at a 0.2 us limit
+   both decide 223 and both searches agree within 0.0016 LSB on all six edges. The 1 us limit of
+   item 85 thus leaves up to 0.09 LSB of numerical error near an edge: the five-step run reads edge
+   224 at -0.391 LSB against -0.299, inside the row's 0.5 LSB. The bench keeps 1 us, since 0.2 us
+   costs as much as the old search.
+106. **sar_comp's current run spent 60 % of the bench on idle** (sar_comp sim at tt, 2 samples).
+   The 1 ms run at 10 ns steps held 100,000 of the bench's 104,000 points, most after the last
+   decision. Fix: the run stops at 400 us, by when the current is within 0.5 nA of its idle level,
+   and the idle rest of the millisecond is taken at the current of 5-15 us, before the first
+   decision. iavg_ua moves from 0.043596 to 0.043543 uA, every other figure is equal, and the
+   plain run takes 13.0 s against 29.7 s.
+107. **The chain's 0.5 us step limit set a third of its time points** (chain deck at tt, 25 C,
+   rerun by hand with `rusage all`: 15,585 accepted and 3,217 rejected points). Fix: steps up to
+   2 us, the first START at 60 us in place of 150 us, and the stop at 2.5 ms, 23 us after the third
+   EOC falls; VREF5 and the core current are read at 2.49 ms. The deck then takes 11,832 and 3,088
+   points and 180 s against 203 s beside it. The codes are equal at tt (-40, 25 and 125 C), ff_hot
+   and ss_cold (125 C), and the sampled VTEMP moves by 2 uV at most (chain sims before and after).
+   A larger itl4 changes nothing: the rejections are the truncation error's.
+108. **Where the chain's points go after that** (the same deck, time vector written out). A
+   conversion holds about 2,640 points, about 110 at each CLK edge where the bits and the
+   comparator switch, two thirds of the run. An idle CLK period holds 62: at each corner of the
+   CLK pin's 5 ns ramp the step restarts at about 20 ps and doubles 17 times to 2 us.
+109. **Processor time under load differs by a fifth** (the chain deck of item 107 at 2 us: 141 s
+   and 172 s for runs of identical points and iterations, with other jobs on the machine). Costs
+   are compared on decks run side by side, or by iterations.
+110. **The product trim and the power bench had the same 0.5 us limit** (product_trim sims at tt,
+   two seeds, and power sims at tt, before and after). Fix: steps up to 2 us in both, and the power
+   bench's first START at 30 us, one CLK period earlier at the same phase. The product trim keeps
+   its TRIM (31 and 34), codes and err_c (0.687503 and 0.77956 C), its VTEMPs within 1.0 uV, at 281 s
+   a run against about 340 s. The power bench reads idd_ua 42.0624 against 42.0623 uA, in 7,161
+   points and 677 s against 8,714 and 726 s; the routed gates' CLK edges at reltol 1e-4 hold what
+   is left.
+111. **model_converter at ss_cold, -40 C took 22 minutes** (`make model-params`: the run was
+   stopped at its 20-minute limit; its deck rerun by hand alone took 22.5 minutes and gave its
+   figures). The bench runs outside CI, for `make model-params` alone; its limit is 40 minutes.
+   The three parameter files and the model's records were then regenerated on the final cells
+   (review table, R22): `make model-test` passes on every corner's file.
+112. **Open: one model_converter run stopped on "Timestep too small"** (`make model-parts`:
+   model_converter at tt, 25 C, sample 4 of its ten, KLU and Gear, at 488.29 us on sar_dac's node
+   shift_c, the sampling gates' level shifter). The other nine samples ran. Not traced yet; the
+   record "Siatherm model: error after a one-point trim over model parts" was therefore not
+   regenerated and still comes from the older tt parameters. The CI benches of the converter run
+   the trapezoidal rule without KLU and met every run in the last full run.
