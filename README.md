@@ -28,7 +28,7 @@ codes at 25 °C and sets TRIM. The datasheet is "Siatherm datasheet".
   │ M2 thin ZTC diode ─► VREF18        │        │ VX        VCM ───────┼──┐  │
   │ R res_high_po, RSEL segments       │        ▼                      |  │  ▼
   │ Ms thick sense diode ─► VSENSE ─► op2 ─VSB─► op3 ─VTEMP─► sar_limiter ─► sar_dac ─TOP─► sar_comp ─┐
-  │ start-up, mirrors, IB copies ──────┼─► trim_dac ─► op3 (Rf–Rg)   |      TG, 8b cap_mim ◄VCMS     │
+  │ start-up, mirrors, IB copies ──────┼─► trim_dac ─► op3 (Rf–Rg)   |          8b cap_mim ◄VCMS     │
   └────────────────────────────────────┘      ▲                       |      ▲ SAMPLE, B[7:0]  CMP_CLK │
  TRIM[5:0] ─LS────────────────────────────────┘                       |      └──── sar_ctrl (SV) ◄─────┘
                                                                       |   CLK, RST_N, START ─► DOUT[7:0], EOC
@@ -95,10 +95,10 @@ run are listed below.
 | sar_ctrl routing violations | 0 | 0 (tt) | met |
 
 The product trim's full run, 20 seeds at every corner, is `make product-trim-full` ("Siatherm
-product trim: the full run"); one run takes 9 to 19 minutes, so CI keeps the tt row of 5 seeds.
-This session stopped it after 22 of its 60 runs. The chain keeps sar_ctrl under d_cosim: the
-power bench, with the routed gates at transistor level, takes about 20 minutes for one conversion
-period.
+product trim: the full run"); CI runs two seeds at every corner. The record in the tree holds 22
+of its 60 runs, on an earlier converter; the full run waits for the converter drawn and
+extracted. The chain keeps sar_ctrl under d_cosim; the power bench runs the routed gates at
+transistor level over one conversion period, about 11 minutes.
 
 ## Commands
 

@@ -15,8 +15,11 @@ temperature-stable. A thick sense diode on a copy of I gives VSENSE, which falls
 op2 buffers it, and op3, a gain stage of like resistors with G = 4, turns it into VTEMP, about
 6.9 mV/°C. trim_dac adds a 6-bit offset to op3 in steps of about 0.5 °C. An 8-bit SAR converter
 digitises VTEMP against the 1.6 V reference VREFADC. It has a limiter that keeps VTEMP off the
-thin devices while VCCD is off, transmission-gate bottom-plate sampling on a binary cap_mim_m3_1
-array, a StrongARM comparator and sar_ctrl, its control in SystemVerilog on sky130_fd_sc_hd.
+thin devices while VCCD is off, bottom-plate sampling on a binary cap_mim_m3_1 array, a StrongARM
+comparator and sar_ctrl, its control in SystemVerilog on sky130_fd_sc_hd. Each bottom plate samples
+through a thick nfet_g5v0d10v5, whose gate swings to VDDA through the array's own level shifter,
+beside a thin pfet_01v8 on VCCD, so the switch keeps its drive over the whole input range at VCCD
+1.62 V and -40 °C.
 
 ```
  VDDA 3.0-3.6 V: thick-oxide g5v0d10v5, except M2                     |  VCCD 1.62-1.98 V: thin-oxide
@@ -27,7 +30,7 @@ array, a StrongARM comparator and sar_ctrl, its control in SystemVerilog on sky1
   │ M2 thin ZTC diode ─► VREF18        │        │ VX        VCM ───────┼──┐  │
   │ R res_high_po, RSEL segments       │        ▼                      |  │  ▼
   │ Ms thick sense diode ─► VSENSE ─► op2 ─VSB─► op3 ─VTEMP─► sar_limiter ─► sar_dac ─TOP─► sar_comp ─┐
-  │ start-up, mirrors, IB copies ──────┼─► trim_dac ─► op3 (Rf–Rg)   |      TG, 8b cap_mim ◄VCMS     │
+  │ start-up, mirrors, IB copies ──────┼─► trim_dac ─► op3 (Rf–Rg)   |          8b cap_mim ◄VCMS     │
   └────────────────────────────────────┘      ▲                       |      ▲ SAMPLE, B[7:0]  CMP_CLK │
  TRIM[5:0] ─LS────────────────────────────────┘                       |      └──── sar_ctrl (SV) ◄─────┘
                                                                       |   CLK, RST_N, START ─► DOUT[7:0], EOC
@@ -225,30 +228,23 @@ violations are in section 4), and the macro's own floorplan is not drawn.
 
 ## 9. What is not met
 
-The items below are not met, or not yet shown, in plain words. Each stands in signoff/pending or
-in the sign-off run's list of misses, and each is still run.
+The items below are not met, or not yet built, in plain words. Items 1 to 3 stand in
+signoff/pending and are still run and printed; item 4 lies beyond the specification's rows.
 
-1. At ff_hot only, a thin device of sar_dac sees 1.9985 V as a conversion starts and
-   2.0201 V in a reset after a conversion, above the 1.98 V bound, which is VCCD itself at
-   that corner (rows converter_thin_at_start and converter_thin_in_reset). The overshoot is on the
-   bit-switch gates and a bottom plate at -0.02 V while the switch phases move. Three attempts are
-   recorded in "Siatherm design notes", item 46; the best reached 1.9953 and 2.0141 V, and
-   sar_comp's own input node reaches 1.984 V, so the fix needs both blocks.
+1. At ff_hot only, a thin device of sar_dac sees up to 2.0223 V over the converter's guard run,
+   2.0076 V as the trials start and 2.0103 V in a reset after a conversion, above the 1.98 V
+   bound, which is VCCD itself at that corner (rows converter_thin_whole_run,
+   converter_thin_at_start and converter_thin_in_reset); tt and ss_cold stay under 1.86 V. The
+   bottom plates follow TOP's fast steps below ground under thin gates held at VCCD. Three
+   attempts are recorded in "Siatherm design notes", items 88 to 90. The guard converts 1.41 V,
+   which keeps bits 7 and 6 in every trial; inputs below 0.8 V, where the first trial drops bit
+   7, read 2.20 to 2.35 V in the review ("Siatherm review table", R19), and the bit switches are
+   to be reworked for them.
 2. At the crossing of ss devices with low resistors and capacitors (-40 °C, 3.0 V, 1.62 V), not a
    sign-off corner, VTEMP's lowest point before trim is 0.066 V at RSEL 4 and 0.091 V at RSEL 7,
    under the window's 0.1 V (signoff/crossings.toml, run outside CI).
-3. The product trim's full run of 20 seeds at each corner was stopped for lack of time after 22
-   of its 60 runs: 18 tt runs finished, all within 2 °C after trim (0.78 °C worst), and ss_cold
-   and ff_hot have no finished run in it. The CI row runs the product trim at tt over 5 seeds; the
-   specification's trim row (the edge searched on VTEMP, 20 seeds at every corner) is met.
-4. At ss_cold one part of 20, sample 3, converts the code centres 128 and 160 as 133 and 158,
-   5 LSB off, while its other codes are exact (row converter_code_accuracy). Its reference holds
-   1.600 V, so the error lies in the trials; the cause is not yet found.
-5. The chain's code agrees with the model's within the 1 LSB bound at every corner, but at tt and
-   125 °C it sits on the bound: each bit's level in the model is measured with that bit alone,
-   and some weights are off by up to 0.2 LSB.
-6. CI on a fresh clone takes 50 minutes, over its aim of 30 minutes. The product trim's
-   five runs, the power bench with sar_ctrl's routed gates at transistor level, the trim bench's
-   60 runs and the converter's benches are the longest parts.
-7. The macro's own floorplan, with the converter and the other blocks drawn, does not exist; only
-   ztc_core and op1 are drawn and extracted.
+3. The product trim's full run of 20 seeds at each corner waits for the converter drawn and
+   extracted; its record holds 22 of 60 runs of an earlier converter, all 18 finished tt runs
+   within 2 °C after trim. CI runs the product trim over two seeds at every corner.
+4. The converter, the other blocks and the macro's floorplan are not drawn; only ztc_core and op1
+   are drawn and extracted.
