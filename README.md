@@ -54,13 +54,13 @@ The RSEL and TRIM pins reset to 0 while VCCD is off or falls below about 0.8 V.
 
 ## Results
 
-Figures of the full sign-off run on a fresh clone, 2026-12-23, 19:33-20:23 UTC (`bash
-.ci/run`, 50 minutes on 8 cores; its report is build/signoff/siatherm/report.json, not
-committed). Verdict: **SIGNOFF OPEN**, not signed off, 64 of 67 spec items passed; every
-failing row stands in `signoff/pending`, and the planted faults are caught (3 of 3). The drawn
-blocks' own configurations, signoff/ztc_core.toml and signoff/op1.toml, gave SIGNOFF PASS in the
-same run. Every bench simulates the extracted ztc_core and op1 and the other cells' schematics.
-Minimum, typical and maximum over the corners are in "Siatherm datasheet", section 4.
+Figures of the full sign-off run on a fresh clone of e48f4a1 and its docs, 2026-12-24, 10:30-11:08 UTC (`bash .ci/run`,
+38 minutes on 8 cores and 219 core-minutes of processor time; its report is
+build/signoff/siatherm/report.json, not committed). Verdict: **SIGNOFF OPEN**, not signed off:
+every failing row stands in `signoff/pending`, and the planted faults are caught (3 of 3). The
+drawn blocks' own configurations, signoff/ztc_core.toml and signoff/op1.toml, gave SIGNOFF PASS
+in the same run. Every bench simulates the extracted ztc_core and op1 and the other cells'
+schematics. The 219 core-minutes exceed the aim of 180, which stands in `signoff/pending`.
 
 The specification's rows are listed below, worst over the corners.
 
@@ -72,26 +72,28 @@ The specification's rows are listed below, worst over the corners.
 | nonlinearity | <= 1.5 C | 1.12551 C (ff_hot) | met |
 | trim error, 20 seeds, every corner | <= 3 C | 1.55965 C (ff_hot sample 18) | met, stretch 2 C met |
 | ZTC drift of VREF5 | <= 250 ppm/C | 53.7059 ppm/C (ff_hot) | met, stretch 120 met |
-| supply, 3.0 to 3.6 V | <= 1 C | 0.0172071 C (tt temp=125) | met |
+| supply, 3.0 to 3.6 V | <= 1 C | 0.0172072 C (tt temp=125) | met |
 | chain against the model | <= 1 LSB | 1 LSB (tt temp=125) | met |
-| supply current, tt, converting | <= 120 uA | 42.0522 uA (tt) | met |
+| supply current, tt, converting | <= 120 uA | 42.0624 uA (tt) | met |
 
 The main function converts: the locked rows conversion_tt and conversion hold each code within
-1 LSB of the ideal quantisation of the VTEMP it sampled (worst 1 LSB, tt at 125 C). The other rows of the same
-run are listed below.
+1 LSB of the ideal quantisation of the VTEMP it sampled (worst 1 LSB, ff_hot at 125 C). The
+other rows of the same run are listed below.
 
 | row | bound | worst figure | verdict |
 |---|---|---|---|
 | core loop phase margin, RSEL 0/4/7 and pins loaded | >= 45 deg (60 at tt) | 63.7219 deg (ss_cold); 70.6514 deg at tt | met |
-| op3 gain against -4 | <= 0.5 % | 0.00366429 % (ff_hot) | met |
-| thin side above VCCD while VCCD ramps | <= 0.1 V | 0.0691146 V (ff_hot) | met |
-| TRIM step drift, -40 to 125 C | <= 1 % | 0.290859 % (ss_cold) | met |
-| product trim on the macro's codes, tt, 5 seeds | <= 3 C (stretch 2 C) | 0.77956 C (tt sample 2) | met, stretch met |
-| converter edges in situ | <= 0.5 LSB | 0.3616 LSB (ff_hot) | met |
-| converter codes, 20 seeds, every corner | <= 1 LSB | 5 LSB (ss_cold sample 3) | pending |
-| thin devices at the start of trials / in reset | <= 1.98 V | 1.9985 V (ff_hot) / 2.0201 V (ff_hot temp=125) | pending |
+| thin side above VCCD while VCCD ramps | <= 0.1 V | 0.0587636 V (ff_hot) | met |
+| TRIM step drift, -40 to 125 C | <= 1 % | 0.290287 % (ss_cold) | met |
+| code's shift per mV of VREFADC | <= 0.35 LSB/mV | 0.329866 LSB/mV (ss_cold temp=-40) | met |
+| product trim on the macro's codes, 2 seeds at every corner | <= 3 C (stretch 2 C) | 1.6974 C (ff_hot sample 2) | met, stretch met |
+| converter edges in situ | <= 0.5 LSB | 0.3912 LSB (ff_hot) | met |
+| converter codes, 20 seeds, every corner | <= 1 LSB | 1 LSB (ff_hot sample 16) | met |
+| sampling shortfall, plates from 0 V and 1.6 V | <= 0.25 LSB | 0.00924 LSB (tt) | met |
+| phase gap at SAMPLE's fall | >= 3 ns | 10.8566 ns (ff_hot) | met |
+| thin devices at the start of trials / in reset / whole run | <= 1.98 V | 2.0076 / 2.0103 / 2.0223 V (ff_hot) | pending |
 | sar_ctrl testbench, RTL / routed netlist | 0 failures | 0 (tt) / 0 (tt) | met |
-| sar_ctrl setup / hold slack after routing | >= 0 ns | 3.977 ns (tt) / 0.2064 ns (tt) | met |
+| sar_ctrl setup / hold slack after routing | >= 0 ns | 3.9763 ns (tt) / 0.2084 ns (tt) | met |
 | sar_ctrl routing violations | 0 | 0 (tt) | met |
 
 The product trim's full run, 20 seeds at every corner, is `make product-trim-full` ("Siatherm
@@ -132,7 +134,7 @@ The other targets are listed below.
 
 CI runs `.ci/run`: it installs what it uses, runs `make test`, draws the core, runs `signoff run`
 on signoff/ztc_core.toml, signoff/op1.toml and signoff/siatherm.toml, and prints `signoff/pending`.
-On a fresh clone it took 50 minutes on 8 cores (2026-12-23), over its aim of 30 minutes.
+On a fresh clone it took 38 minutes on 8 cores and 219 core-minutes (2026-12-24), within 40 minutes and over the aim of 180 core-minutes.
 
 ## Tools
 
