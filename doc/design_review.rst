@@ -132,9 +132,10 @@ The findings and their answers follow.
    * - R15
      - At the crossing corners the part lies beyond TRIM's reach.
      - high
-     - Not yet answered: the trim setting RSEL first belongs to the next issue, with the converter
-       drawn.
-     - signoff/crossings.toml, run outside CI; the row stands in signoff/pending.
+     - Not answered: the trim does not set RSEL.
+     - tempco and trim on signoff/crossings.toml, run outside CI: at RSEL 4 the search leaves
+       TRIM 0..63 at ff_high_res and ss_low_res, and VTEMP's window and VREF5's drift miss there
+       ("Siatherm design notes", item 114); the rows stand in signoff/pending.
    * - R16
      - The agreement row compared the chain with a refit of itself; the model shipped tt alone.
      - high

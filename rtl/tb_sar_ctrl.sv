@@ -11,6 +11,8 @@
 //   phase    a 1 us START pulse at 64 phases across the CLK period and within 1 ps of both CLK
 //            edges: every one starts exactly one conversion
 //   1ks      START every 1 ms (drifts through CLK phase, 32.768 CLK a period), 40 conversions
+//   rate     a 20 ns START every 15 CLK, 1 ps after CLK rising, at mid period and 1 ps before
+//            CLK rising, five conversions each: every START converts
 //   pulse    a 20 ns START pulse, and START held high over three periods (one edge, one conversion)
 //   busy     START edges during a conversion (sampling, trials, CMP_CLK high, the EOC CLK, a burst)
 //            are ignored: the conversion completes with the right code and none follows; an edge
@@ -294,6 +296,7 @@ module tb_sar_ctrl;
   real    t0, phase;
   integer codes[12] = '{0, 255, 1, 128, 127, 254, 8'h55, 8'hAA, 8'h0F, 8'hF0, 8'h33, 8'hCC};
   real    at_clk[7] = '{0.3, 1.5, 2.7, 5.2, 9.9, 10.2, 10.8};  // START during a conversion, CLK
+  real    rate_phase[3] = '{0.001, 15258.789, 30517.577};       // ns after CLK rising
 
   initial begin
     seed = 20240611;
@@ -355,6 +358,24 @@ module tb_sar_ctrl;
       s0 = n_samp_fall; e0 = n_eoc_rise; ef0 = n_eoc_fall;
       pulse_start(TSTART);
       finish_conversion(t0 + 1.0e6 * i, s0, e0, ef0, 4);
+      end_case;
+    end
+
+    // rate: back-to-back conversions at the highest rate
+    for (k = 0; k < 3; k++) begin
+      begin_case($sformatf("rate: START every 15 CLK, %0.3f ns after CLK rising", rate_phase[k]));
+      @(posedge CLK);
+      #(rate_phase[k]);
+      s0 = n_samp_fall; e0 = n_eoc_rise;
+      for (i = 0; i < 5; i++) begin
+        vin_code = (k * 89 + i * 47 + 13) % 256;
+        pulse_start(20.0);
+        repeat (15) @(posedge CLK);
+        #(rate_phase[k]);
+      end
+      #1.0;
+      check(n_samp_fall == s0 + 5 && n_eoc_rise == e0 + 5,
+            $sformatf("%0d conversions and %0d EOC for 5 STARTs", n_samp_fall - s0, n_eoc_rise - e0));
       end_case;
     end
 

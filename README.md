@@ -43,11 +43,11 @@ LS = lvlshift, VCCD to VDDA. Ports, levels and budgets of every block: "Siatherm
 | VCCD | supply | core rail 1.62-1.98 V |
 | VREFADC | analog in | 1.6 V converter reference from the chip; draws about 4 µA (two divider strings) |
 | CLK, RST_N | digital in | 32.768 kHz clock; active-low asynchronous reset |
-| START | digital in | a rising edge starts a conversion; any width from 20 ns and any CLK phase (captured and synchronised); edges during a conversion are ignored; one a millisecond is 1 kS/s |
+| START | digital in | a rising edge starts a conversion; any width from 20 ns and any CLK phase (captured and synchronised); edges during a conversion are ignored; one a millisecond is 1 kS/s, and a START every 15 CLK or more converts each time |
 | D7..D0, EOC | digital out | the code, rising with temperature; EOC high for one CLK when it is new, 12-13 CLK after START (sar_ctrl testbench). Both change at one CLK rising edge: read D7..D0 at the next rising edge, where EOC falls, or at any time before the next conversion's EOC |
 | TRIM[5:0] | static in, VCCD | output offset, 0.5 °C a step, mid code 32 |
 | RSEL[2:0] | static in, VCCD | core resistor R = R0 (1 + 0.04 (RSEL - 4)), mid code 4 |
-| VTEMP | analog out | sensor output, rising with temperature |
+| VTEMP | analog out | sensor output, rising with temperature; besides the converter, gate loads only |
 | VREF5, VREF18, IBOUT | analog out | the ZTC voltages and a copy of I/4, for a later process monitor; VREF5 and VREF18 take at most 10 pF each, gate loads only |
 
 The RSEL and TRIM pins reset to 0 while VCCD is off or falls below about 0.8 V.
@@ -95,6 +95,12 @@ other rows of the same run are listed below.
 | sar_ctrl testbench, RTL / routed netlist | 0 failures | 0 (tt) / 0 (tt) | met |
 | sar_ctrl setup / hold slack after routing | >= 0 ns | 3.9763 ns (tt) / 0.2084 ns (tt) | met |
 | sar_ctrl routing violations | 0 | 0 (tt) | met |
+
+What is not met is listed in "Siatherm datasheet", section 9, and in `signoff/pending`. In
+ordinary conversions a thin device of sar_dac exceeds 1.98 V at every corner, most for inputs
+below 0.8 V (die below about 45 °C); the guard's run at 1.41 V, which the rows above judge, exceeds
+it at ff_hot only. At the crossings of R's corner against the devices', run outside CI, VTEMP's
+window and VREF5's drift miss at RSEL 4, and the part lies beyond TRIM's reach.
 
 The product trim's full run, 20 seeds at every corner, is `make product-trim-full` ("Siatherm
 product trim: the full run"); CI runs two seeds at every corner. The record in the tree holds 22

@@ -50,12 +50,12 @@ The macro's pins are listed below, in the order of the subcircuit siatherm (leve
 | VREFADC | analog in | 1.6 V converter reference from the chip; draws about 4 µA |
 | CLK | digital in | 32.768 kHz clock |
 | RST_N | digital in | active-low asynchronous reset |
-| START | digital in | a rising edge starts a conversion; any width from 20 ns, any CLK phase |
+| START | digital in | a rising edge starts a conversion; any width from 20 ns, any CLK phase; a START every 15 CLK or more converts each time |
 | RSEL[2:0] | static in, VCCD | core resistor R = R0 (1 + 0.04 (RSEL - 4)), mid code 4 |
 | TRIM[5:0] | static in, VCCD | output offset, about 0.5 °C a step, mid code 32 |
 | D7..D0 | digital out | the code, rising with temperature |
 | EOC | digital out | high for one CLK when the code is new; D7..D0 change with its rise and are read at the CLK rising edge that ends it |
-| VTEMP | analog out | sensor voltage, rising with temperature |
+| VTEMP | analog out | sensor voltage, rising with temperature; besides the converter, gate loads only |
 | VREF5, VREF18 | analog out | the ZTC voltages, at most 10 pF each and gate loads only |
 | IBOUT | analog out | a copy of I/4, into a node between 0.5 V and VDDA - 1 V |
 
@@ -74,7 +74,7 @@ table's last column gives.
 | VREFADC | | 1.6 V | |
 | die temperature | -40 °C | 27 °C | 125 °C |
 | CLK | | 32.768 kHz | |
-| conversion rate | | 1 kS/s | 2.3 kS/s (START every 14 CLK) |
+| conversion rate | | 1 kS/s | 2.18 kS/s (START every 15 CLK) |
 
 The corners are tt (typical devices, resistors and capacitors, 3.3 V, 1.8 V, 27 °C), ss_cold (ss
 devices, high resistors and capacitors, 3.0 V, 1.62 V, -40 °C) and ff_hot (ff devices, low resistors
@@ -193,12 +193,13 @@ START (edge 0). START is captured by a flop of its own and passed through two fl
 | 11 | EOC falls; the converter is idle |
 | 12 | B clears, a CLK after the bit switches opened |
 
-SAMPLE stays high while the converter is idle, so the array tracks VTEMP between conversions and
-its top plate never floats. A conversion samples VTEMP for at least six CLK (183 µs), from edge 10
-of the conversion before to edge 2, and for the whole idle time at a lower rate. A conversion takes
-12 to 13 CLK from START to EOC, 366 to 397 µs. START edges during a conversion are ignored; a START
-every 14 CLK or more converts each time. RST_N low clears every register at once and keeps SAMPLE
-high, so the array tracks VTEMP for as long as reset lasts.
+SAMPLE stays high while the converter is idle, so the array tracks VTEMP between conversions and its
+top plate never floats. A conversion samples VTEMP for at least six CLK (183 µs), from edge 10 of
+the conversion before to edge 2, and for the whole idle time at a lower rate. A conversion takes 12
+to 13 CLK from START to EOC, 366 to 397 µs. START edges during a conversion are ignored. A START
+every 15 CLK or more converts each time, at any CLK phase; at 14 CLK a START that rises at or just
+after a CLK rising edge, as from a host clocked by CLK, is ignored. RST_N low clears every register
+at once and keeps SAMPLE high, so the array tracks VTEMP for as long as reset lasts.
 
 D7..D0 and EOC change together at CLK rising edge 10. A host clocked by CLK reads D7..D0 at the next
 rising edge, edge 11, where it also samples EOC high; D7..D0 then hold the code until edge 10 of
@@ -229,20 +230,33 @@ violations are in section 4), and the macro's own floorplan is not drawn.
 ## 9. What is not met
 
 The items below are not met, or not yet built, in plain words. Items 1 to 3 stand in
-signoff/pending and are still run and printed; item 4 lies beyond the specification's rows.
+signoff/pending, which every full run prints; the crossings of item 2 are run outside CI. Item 4
+lies beyond the specification's rows.
 
-1. At ff_hot only, a thin device of sar_dac sees up to 2.0223 V over the converter's guard run,
-   2.0076 V as the trials start and 2.0103 V in a reset after a conversion, above the 1.98 V
-   bound, which is VCCD itself at that corner (rows converter_thin_whole_run,
-   converter_thin_at_start and converter_thin_in_reset); tt and ss_cold stay under 1.86 V. The
-   bottom plates follow TOP's fast steps below ground under thin gates held at VCCD. Three
-   attempts are recorded in "Siatherm design notes", items 88 to 90. The guard converts 1.41 V,
-   which keeps bits 7 and 6 in every trial; inputs below 0.8 V, where the first trial drops bit
-   7, read 2.20 to 2.35 V in the review ("Siatherm review table", R19), and the bit switches are
-   to be reworked for them.
-2. At the crossing of ss devices with low resistors and capacitors (-40 °C, 3.0 V, 1.62 V), not a
-   sign-off corner, VTEMP's lowest point before trim is 0.066 V at RSEL 4 and 0.091 V at RSEL 7,
-   under the window's 0.1 V (signoff/crossings.toml, run outside CI).
+1. In ordinary conversions a thin device of sar_dac sees more than the 1.98 V bound at every corner,
+   most for inputs below 0.8 V (die below about 45 °C). The trial that drops bit 7 pulls TOP down
+   within nanoseconds, and the bottom plates follow it below ground under thin gates held at VCCD.
+   The guard with its input moved to 0.70 V reads 2.297 V at tt, 2.200 V at ss_cold and 2.350 V at
+   ff_hot ("Siatherm design notes", item 113). The guard's own run at 1.41 V exceeds the bound at
+   ff_hot only, with 2.0223 V over the run, 2.0076 V as the trials start and 2.0103 V in a reset
+   after a conversion (rows converter_thin_whole_run, converter_thin_at_start and
+   converter_thin_in_reset). Three attempts are recorded in items 88 to 90.
+2. At two crossings of R's corner against the devices', ff devices with high resistors and
+   capacitors and ss devices with low ones, both at 3.0 V and 1.62 V with RSEL 4, the part fails the
+   rows below. These are not sign-off corners. A one-point trim cannot mend it, since the part lies
+   beyond TRIM's reach, and every row of the trim and product trim benches fails there. The figures
+   are from the tempco, trim and product trim benches on signoff/crossings.toml, run outside CI
+   ("Siatherm design notes", items 45 and 114).
+
+   | crossing | VTEMP window | VREF5 drift | one-point trim at 25 °C (limit ±3 °C) |
+   |---|---|---|---|
+   | ff devices, high resistors | up to 1.536 V (limit 1.5 V) | 261 ppm/°C (limit 250) | at TRIM 0 VTEMP still reads 5.2 °C warm, 10.4 steps; the code is 110 against the edge of code 104 |
+   | ss devices, low resistors | down to 0.066 V (limit 0.1 V) | 321 ppm/°C (limit 250) | at TRIM 63 VTEMP still reads 7.3 °C cold, 14.4 steps; the code is 96 against the edge of code 104 |
+
+   At the first crossing the core current is 2.89 µA at 25 °C, under the 3 µA of its window. RSEL
+   re-centres R: RSEL 0 meets every tempco row at the first crossing, and RSEL 7 brings the second's
+   drift to 196 ppm/°C, though its lowest VTEMP is still 0.091 V at TRIM 32. The trim does not set
+   RSEL.
 3. The product trim's full run of 20 seeds at each corner waits for the converter drawn and
    extracted; its record holds 22 of 60 runs of an earlier converter, all 18 finished tt runs
    within 2 °C after trim. CI runs the product trim over two seeds at every corner.

@@ -202,7 +202,7 @@ ZTC sweep ("ZTC sweep of the Siatherm core", `make ztc`).
      exists to re-centre R: at RSEL 0, ff_high_res meets every tempco row (1.460 V, 101.5 ppm/C,
      3.65 uA); at RSEL 7, ss_low_res has 196 ppm/C but VTEMP's lowest point is 0.091 V at TRIM 32,
      below 0.1 V before the trim raises it (scratch tempco decks with RSEL set, same corners).
-     Listed in signoff/pending as crossing-ss-low-res; the trim row itself is not run there.
+     Listed in signoff/pending; the trim at these crossings is item 114.
    - ss_cold_nominal_res meets every row (VTEMP down to 0.1007 V, VREF5 drift 146 ppm/C, over
      the 120 ppm/C stretch). The converter's crossings are in its own notes below.
 46. **Open: thin devices of sar_dac above 1.98 V at ff_hot** (rows converter_thin_at_start and
@@ -804,3 +804,55 @@ items below made the benches cheaper, or found no saving.
    record "Siatherm model: error after a one-point trim over model parts" was therefore not
    regenerated and still comes from the older tt parameters. The CI benches of the converter run
    the trapezoidal rule without KLU and met every run in the last full run.
+
+## Measured again: the thin rows, the crossings, the START rate
+
+113. **Open: conversions of inputs below 0.8 V put more than 1.98 V across thin devices of sar_dac
+   at every corner** (converter_guard sims at tt, ss_cold and ff_hot on a scratch copy of the bench
+   whose input is 0.70 V in place of 1.41 V, all else as committed). Over the whole run the guard
+   reads 2.297 V at tt, 2.200 V at ss_cold and 2.350 V at ff_hot, each at xdac.xsp6 at edge 3 of a
+   conversion, where the trial of bit 7 ends and 0.70 V drops bit 7 (218.64 us, the first
+   conversion, at tt; 1805.56 us, the third, at ss_cold and ff_hot). Its runs at 125 C read
+   2.217 V at tt and 2.048 V at ss_cold. TOP falls to 0.047, 0.002 and 0.083 V. The windows at the
+   trials' start and in the reset stay under 1.86 V at tt and ss_cold and read 2.0078 and 2.0102 V
+   at ff_hot, as at 1.41 V. Cause, read in the tt deck rerun by hand to 221 us with the plates
+   saved: bot7 falls from 1.44 to 0.16 V in 2.5 ns through its ground switch while bot6, whose
+   reference PMOS has just turned on, is meant to rise. TOP falls from 0.85 to 0.05 V, and bot6 is
+   dragged to -0.50 V and bot4 to -0.27 V under gate_p at VCCD: 2.299 V across XSP6. bot6 then
+   takes 28 ns to rise through its reference PMOS, so a falling plate is ten times faster than a
+   rising one. The guard at 1.41 V keeps bits 7 and 6
+   in every conversion and never sees it. Not mended: the bit switches need slower, break-before-
+   make edges or thick oxide (item 90); rows converter_thin_whole_run, converter_thin_at_start and
+   converter_thin_in_reset stay in signoff/pending.
+
+114. **Open: at the crossings of R's corner against the devices', the part lies beyond TRIM's
+   reach** (tempco, trim and product_trim sims on signoff/crossings.toml at ff_high_res and
+   ss_low_res, RSEL 4; trim with its nominal run and 20 seeds, product_trim with 2 seeds). tempco
+   repeats item 45: at ff_high_res VTEMP reaches 1.5358 V, VREF5 drifts 260.95 ppm/C and the core
+   current is 2.89 uA at 25 C, under the alive window's 3 uA; at ss_low_res VTEMP falls to
+   0.0656 V and VREF5 drifts 321.2 ppm/C. The trim bench's nominal run at ff_high_res reads
+   VTEMP(25 C) 0.7984 V, 21.3 C warm, and still 0.6863 V at TRIM 0, 10.4 steps (5.2 C) above the
+   nominal 25 C code edge at 0.65 V; at ss_low_res it reads 0.4915 V, 23.0 C cold, and 0.5998 V at
+   TRIM 63, 14.4 steps (7.3 C) under the edge. The search stops with "the code edge is outside
+   TRIM 0..63" in every run at both, so every trim row fails there, and the error after the best
+   TRIM is at least 5.2 and 7.3 C at 25 C alone. The product trim stops the same way on the
+   macro's codes: code 110 at TRIM 0 at ff_high_res and code 96 at TRIM 63 at ss_low_res, against
+   the edge of code 104, in both seeds. Cause: R's corner moves the core current off M1's ZTC and
+   shifts VTEMP by more than TRIM's 63 steps of about 0.5 C can take back. Not mended: RSEL
+   re-centres R (item 45), but the trim does not set it. The rows stand in signoff/pending.
+
+115. **A START every 14 CLK races busy's fall** (sar_ctrl's RTL in Icarus, a scratch testbench with
+   a 20 ns START every 13, 14 and 15 CLK at six phases of CLK, six STARTs each). sar_ctrl holds
+   the START capture flop clear while busy, and busy falls at edge 11. For a START caught just
+   after a CLK rising edge, edge 11 comes 14 CLK after it, so the next START at 14 CLK rises as
+   busy falls. The RTL's flops switch at the edge itself, so there every START at 14 and 15 CLK
+   converted, from 0.4 ns after the edge on, and at 13 CLK three of six. In gates busy falls a
+   clock-to-output delay after the edge, and a START near it is lost; a host clocked by CLK
+   launches START there. The same scratch testbench on the routed netlist with the kit's cell
+   models at 0.1 ns a cell (as `make flow-test` runs it) converted 3 of 6 at 14 CLK for a START
+   1 ps before, 1 ps after and 50 ps after a CLK rising edge, and 6 of 6 from 0.4 ns after it;
+   at 15 CLK every phase converted 6 of 6. Fix: the datasheet
+   gives 15 CLK, 2.18 kS/s, as the highest rate, and sar_ctrl's testbench gains a rate case, five
+   STARTs every 15 CLK at 1 ps after CLK rising, at mid period and 1 ps before CLK rising, each of
+   which must convert (`make rtl-test` and `make flow-test`: 156 cases pass; the same case with 13 CLK fails in
+   the RTL).
