@@ -54,13 +54,13 @@ The RSEL and TRIM pins reset to 0 while VCCD is off or falls below about 0.8 V.
 
 ## Results
 
-Figures of the full sign-off run on a fresh clone of e48f4a1 and its docs, 2026-12-24, 10:30-11:08 UTC (`bash .ci/run`,
-38 minutes on 8 cores and 219 core-minutes of processor time; its report is
+Figures of the full sign-off run on a fresh clone of f9bff02, 2026-12-24, 23:01-23:32 UTC (`bash .ci/run`,
+31 minutes on 8 cores and 188 core-minutes of processor time; its report is
 build/signoff/siatherm/report.json, not committed). Verdict: **SIGNOFF OPEN**, not signed off:
 every failing row stands in `signoff/pending`, and the planted faults are caught (3 of 3). The
 drawn blocks' own configurations, signoff/ztc_core.toml and signoff/op1.toml, gave SIGNOFF PASS
 in the same run. Every bench simulates the extracted ztc_core and op1 and the other cells'
-schematics. The 219 core-minutes exceed the aim of 180, which stands in `signoff/pending`.
+schematics. The 188 core-minutes exceed the aim of 180, which stands in `signoff/pending`.
 
 The specification's rows are listed below, worst over the corners.
 
@@ -88,7 +88,7 @@ other rows of the same run are listed below.
 | code's shift per mV of VREFADC | <= 0.35 LSB/mV | 0.329866 LSB/mV (ss_cold temp=-40) | met |
 | product trim on the macro's codes, 2 seeds at every corner | <= 3 C (stretch 2 C) | 1.6974 C (ff_hot sample 2) | met, stretch met |
 | converter edges in situ | <= 0.5 LSB | 0.3912 LSB (ff_hot) | met |
-| converter codes, 20 seeds, every corner | <= 1 LSB | 1 LSB (ff_hot sample 16) | met |
+| converter codes, 20 seeds, every corner | <= 1 LSB | 1 LSB (ff_hot sample 10) | met |
 | sampling shortfall, plates from 0 V and 1.6 V | <= 0.25 LSB | 0.00924 LSB (tt) | met |
 | phase gap at SAMPLE's fall | >= 3 ns | 10.8566 ns (ff_hot) | met |
 | thin devices at the start of trials / in reset / whole run | <= 1.98 V | 2.0076 / 2.0103 / 2.0223 V (ff_hot) | pending |
@@ -140,7 +140,7 @@ The other targets are listed below.
 
 CI runs `.ci/run`: it installs what it uses, runs `make test`, draws the core, runs `signoff run`
 on signoff/ztc_core.toml, signoff/op1.toml and signoff/siatherm.toml, and prints `signoff/pending`.
-On a fresh clone it took 38 minutes on 8 cores and 219 core-minutes (2026-12-24), within 40 minutes and over the aim of 180 core-minutes.
+On a fresh clone it took 31 minutes on 8 cores and 188 core-minutes (2026-12-24), within 40 minutes and over the aim of 180 core-minutes.
 
 ## Tools
 
