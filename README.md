@@ -96,11 +96,12 @@ other rows of the same run are listed below.
 | sar_ctrl setup / hold slack after routing | >= 0 ns | 3.9763 ns (tt) / 0.2084 ns (tt) | met |
 | sar_ctrl routing violations | 0 | 0 (tt) | met |
 
-What is not met is listed in "Siatherm datasheet", section 9, and in `signoff/pending`. In
-ordinary conversions a thin device of sar_dac exceeds 1.98 V at every corner, most for inputs
-below 0.8 V (die below about 45 °C); the guard's run at 1.41 V, which the rows above judge, exceeds
-it at ff_hot only. At the crossings of R's corner against the devices', run outside CI, VTEMP's
-window and VREF5's drift miss at RSEL 4, and the part lies beyond TRIM's reach.
+What is not met is listed in "Siatherm datasheet", section 9, and in `signoff/pending`. In ordinary
+conversions a thin device of sar_dac exceeds 1.98 V at every corner, most for inputs below 0.8 V
+(die below about 45 °C); the guard's run at 1.41 V, which the rows above judge, exceeds it at ff_hot
+only. A reset 30 ns before a CLK rise in a conversion pulls TOP below ground at tt and ss_cold, a
+phase that the guard's one reset misses. At the crossings of R's corner against the devices', run
+outside CI, VTEMP's window and VREF5's drift miss at RSEL 4, and the part lies beyond TRIM's reach.
 
 The product trim's full run, 20 seeds at every corner, is `make product-trim-full` ("Siatherm
 product trim: the full run"); CI runs two seeds at every corner. The record in the tree holds 22

@@ -199,7 +199,9 @@ the conversion before to edge 2, and for the whole idle time at a lower rate. A 
 to 13 CLK from START to EOC, 366 to 397 µs. START edges during a conversion are ignored. A START
 every 15 CLK or more converts each time, at any CLK phase; at 14 CLK a START that rises at or just
 after a CLK rising edge, as from a host clocked by CLK, is ignored. RST_N low clears every register
-at once and keeps SAMPLE high, so the array tracks VTEMP for as long as reset lasts.
+at once and keeps SAMPLE high, so the array tracks VTEMP for as long as reset lasts. A reset that
+lands tens of nanoseconds before a CLK rising edge during a conversion overstresses sar_dac
+(section 9, item 1).
 
 D7..D0 and EOC change together at CLK rising edge 10. A host clocked by CLK reads D7..D0 at the next
 rising edge, edge 11, where it also samples EOC high; D7..D0 then hold the code until edge 10 of
@@ -240,7 +242,10 @@ lies beyond the specification's rows.
    ff_hot ("Siatherm design notes", item 113). The guard's own run at 1.41 V exceeds the bound at
    ff_hot only, with 2.0223 V over the run, 2.0076 V as the trials start and 2.0103 V in a reset
    after a conversion (rows converter_thin_whole_run, converter_thin_at_start and
-   converter_thin_in_reset). Three attempts are recorded in items 88 to 90.
+   converter_thin_in_reset). A reset that lands 30 ns before a CLK rising edge in a conversion
+   clears B while the bit switches still conduct: TOP falls to -0.355 V at tt and -0.366 V at
+   ss_cold, and a thin device sees 2.190 and 2.260 V (item 116); the guard's one reset lands at a
+   phase that misses it. Three attempts are recorded in items 88 to 90.
 2. At two crossings of R's corner against the devices', ff devices with high resistors and
    capacitors and ss devices with low ones, both at 3.0 V and 1.62 V with RSEL 4, the part fails the
    rows below. These are not sign-off corners. A one-point trim cannot mend it, since the part lies

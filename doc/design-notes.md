@@ -812,47 +812,64 @@ items below made the benches cheaper, or found no saving.
    whose input is 0.70 V in place of 1.41 V, all else as committed). Over the whole run the guard
    reads 2.297 V at tt, 2.200 V at ss_cold and 2.350 V at ff_hot, each at xdac.xsp6 at edge 3 of a
    conversion, where the trial of bit 7 ends and 0.70 V drops bit 7 (218.64 us, the first
-   conversion, at tt; 1805.56 us, the third, at ss_cold and ff_hot). Its runs at 125 C read
-   2.217 V at tt and 2.048 V at ss_cold. TOP falls to 0.047, 0.002 and 0.083 V. The windows at the
-   trials' start and in the reset stay under 1.86 V at tt and ss_cold and read 2.0078 and 2.0102 V
-   at ff_hot, as at 1.41 V. Cause, read in the tt deck rerun by hand to 221 us with the plates
-   saved: bot7 falls from 1.44 to 0.16 V in 2.5 ns through its ground switch while bot6, whose
-   reference PMOS has just turned on, is meant to rise. TOP falls from 0.85 to 0.05 V, and bot6 is
-   dragged to -0.50 V and bot4 to -0.27 V under gate_p at VCCD: 2.299 V across XSP6. bot6 then
-   takes 28 ns to rise through its reference PMOS, so a falling plate is ten times faster than a
-   rising one. The guard at 1.41 V keeps bits 7 and 6
-   in every conversion and never sees it. Not mended: the bit switches need slower, break-before-
-   make edges or thick oxide (item 90); rows converter_thin_whole_run, converter_thin_at_start and
-   converter_thin_in_reset stay in signoff/pending.
+   conversion, at tt; 1805.56 us, the third, at ss_cold and ff_hot). Its runs at 125 C read 2.217 V
+   at tt and 2.048 V at ss_cold. TOP falls to 0.047, 0.002 and 0.083 V. The windows at the trials'
+   start and in the reset stay under 1.86 V at tt and ss_cold and read 2.0078 and 2.0102 V at
+   ff_hot, as at 1.41 V. Cause, read in the tt deck rerun by hand to 221 us with the plates saved:
+   bot7 falls from 1.44 to 0.16 V in 2.5 ns through its ground switch while bot6, whose reference
+   PMOS has just turned on, is meant to rise. TOP falls from 0.85 to 0.05 V, and bot6 is dragged to
+   -0.50 V and bot4 to -0.27 V under gate_p at VCCD: 2.299 V across XSP6. bot6 then takes 28 ns to
+   rise through its reference PMOS, so a falling plate is ten times faster than a rising one. The
+   guard at 1.41 V keeps bits 7 and 6 in every conversion and never sees it. Not mended: the bit
+   switches need slower, break-before- make edges or thick oxide (item 90); rows
+   converter_thin_whole_run, converter_thin_at_start and converter_thin_in_reset stay in
+   signoff/pending.
 
 114. **Open: at the crossings of R's corner against the devices', the part lies beyond TRIM's
    reach** (tempco, trim and product_trim sims on signoff/crossings.toml at ff_high_res and
    ss_low_res, RSEL 4; trim with its nominal run and 20 seeds, product_trim with 2 seeds). tempco
    repeats item 45: at ff_high_res VTEMP reaches 1.5358 V, VREF5 drifts 260.95 ppm/C and the core
-   current is 2.89 uA at 25 C, under the alive window's 3 uA; at ss_low_res VTEMP falls to
-   0.0656 V and VREF5 drifts 321.2 ppm/C. The trim bench's nominal run at ff_high_res reads
-   VTEMP(25 C) 0.7984 V, 21.3 C warm, and still 0.6863 V at TRIM 0, 10.4 steps (5.2 C) above the
-   nominal 25 C code edge at 0.65 V; at ss_low_res it reads 0.4915 V, 23.0 C cold, and 0.5998 V at
-   TRIM 63, 14.4 steps (7.3 C) under the edge. The search stops with "the code edge is outside
-   TRIM 0..63" in every run at both, so every trim row fails there, and the error after the best
-   TRIM is at least 5.2 and 7.3 C at 25 C alone. The product trim stops the same way on the
-   macro's codes: code 110 at TRIM 0 at ff_high_res and code 96 at TRIM 63 at ss_low_res, against
-   the edge of code 104, in both seeds. Cause: R's corner moves the core current off M1's ZTC and
-   shifts VTEMP by more than TRIM's 63 steps of about 0.5 C can take back. Not mended: RSEL
-   re-centres R (item 45), but the trim does not set it. The rows stand in signoff/pending.
+   current is 2.89 uA at 25 C, under the alive window's 3 uA; at ss_low_res VTEMP falls to 0.0656 V
+   and VREF5 drifts 321.2 ppm/C. The trim bench's nominal run at ff_high_res reads VTEMP(25 C)
+   0.7984 V, 21.3 C warm, and still 0.6863 V at TRIM 0, 10.4 steps (5.2 C) above the nominal 25 C
+   code edge at 0.65 V; at ss_low_res it reads 0.4915 V, 23.0 C cold, and 0.5998 V at TRIM 63, 14.4
+   steps (7.3 C) under the edge. The search stops with "the code edge is outside TRIM 0..63" in
+   every run at both, so every trim row fails there, and the error after the best TRIM is at least
+   5.2 and 7.3 C at 25 C alone. The product trim stops the same way on the macro's codes: code 110
+   at TRIM 0 at ff_high_res and code 96 at TRIM 63 at ss_low_res, against the edge of code 104, in
+   both seeds. Cause: R's corner moves the core current off M1's ZTC and shifts VTEMP by more than
+   TRIM's 63 steps of about 0.5 C can take back. Not mended: RSEL re-centres R (item 45), but the
+   trim does not set it. The rows stand in signoff/pending.
 
 115. **A START every 14 CLK races busy's fall** (sar_ctrl's RTL in Icarus, a scratch testbench with
-   a 20 ns START every 13, 14 and 15 CLK at six phases of CLK, six STARTs each). sar_ctrl holds
-   the START capture flop clear while busy, and busy falls at edge 11. For a START caught just
-   after a CLK rising edge, edge 11 comes 14 CLK after it, so the next START at 14 CLK rises as
-   busy falls. The RTL's flops switch at the edge itself, so there every START at 14 and 15 CLK
-   converted, from 0.4 ns after the edge on, and at 13 CLK three of six. In gates busy falls a
-   clock-to-output delay after the edge, and a START near it is lost; a host clocked by CLK
-   launches START there. The same scratch testbench on the routed netlist with the kit's cell
-   models at 0.1 ns a cell (as `make flow-test` runs it) converted 3 of 6 at 14 CLK for a START
-   1 ps before, 1 ps after and 50 ps after a CLK rising edge, and 6 of 6 from 0.4 ns after it;
-   at 15 CLK every phase converted 6 of 6. Fix: the datasheet
-   gives 15 CLK, 2.18 kS/s, as the highest rate, and sar_ctrl's testbench gains a rate case, five
-   STARTs every 15 CLK at 1 ps after CLK rising, at mid period and 1 ps before CLK rising, each of
-   which must convert (`make rtl-test` and `make flow-test`: 156 cases pass; the same case with 13 CLK fails in
-   the RTL).
+   a 20 ns START every 13, 14 and 15 CLK at six phases of CLK, six STARTs each). sar_ctrl holds the
+   START capture flop clear while busy, and busy falls at edge 11. For a START caught just after a
+   CLK rising edge, edge 11 comes 14 CLK after it, so the next START at 14 CLK rises as busy falls.
+   The RTL's flops switch at the edge itself, so there every START at 14 and 15 CLK converted, from
+   0.4 ns after the edge on, and at 13 CLK three of six. In gates busy falls a clock-to-output delay
+   after the edge, and a START near it is lost; a host clocked by CLK launches START there. The same
+   scratch testbench on the routed netlist with the kit's cell models at 0.1 ns a cell (as `make
+   flow-test` runs it) converted 3 of 6 at 14 CLK for a START 1 ps before, 1 ps after and 50 ps
+   after a CLK rising edge, and 6 of 6 from 0.4 ns after it; at 15 CLK every phase converted 6 of 6.
+   Its trace at 14 CLK: START rises at 1144409.176 ns, busy falls 0.1 ns later, and the capture
+   flop's clear is still low, so capture stays 0; at 15 CLK busy has fallen a whole CLK before START
+   rises. Fix: the datasheet gives 15 CLK, 2.18 kS/s, as the highest rate, and sar_ctrl's testbench
+   gains a rate case, five STARTs every 15 CLK at 1 ps after CLK rising, at mid period and 1 ps
+   before CLK rising, each of which must convert (`make rtl-test` and `make flow-test`: 156 cases
+   pass; the same case with 13 CLK fails in the RTL).
+
+116. **Open: a reset 30 ns before a CLK rise pulls TOP below ground at tt and ss_cold**
+   (converter_guard sims on scratch copies of the bench with only the reset moved within the trial
+   of bit 0: 12.599017 CLK after the second START, 30 ns before the CLK rise that ends the trial, at
+   tt, ss_cold and ff_hot; 12.05 and 11.65 CLK at tt). At 30 ns before the rise the reset window
+   reads TOP at -0.355 V and 2.190 V across a thin device at tt (-0.375 V and 2.426 V at 125 C), and
+   -0.366 V and 2.260 V at ss_cold at xdac.xrp4 (-0.384 V and 2.252 V at 125 C); ff_hot is unchanged
+   at 2.0103 V. At 12.05 and 11.65 CLK, tt reads 1.854 V and TOP 0.345 V, near the committed 12.3
+   CLK's 1.853 V and 0.360 V in the README's full run. Cause, read in the tt deck rerun by hand to
+   1440.2 us: RST_N falls at 1439.2995 us and SAMPLE rises 7 ns later, but sar_dac's ren, which
+   holds the bit switches on, falls only 33 ns after SAMPLE. The CLK rise at 1439.3287 us clears B
+   at 1439.3358 us, 3.7 ns before ren falls, so the plates of code 0xE3 drop under a TOP held only
+   through the top-plate switch: TOP reaches -0.355 V and bot4 -0.409 V. The guard lands its one
+   reset at a phase that misses this, so the rows converter_top_in_reset and converter_thin_in_reset
+   read it as met at tt and ss_cold. Not mended: sar_ctrl would clear B only once SAMPLE has been
+   high at an earlier CLK edge, and the guard would sweep its reset's phase.
