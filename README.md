@@ -54,13 +54,13 @@ The RSEL and TRIM pins reset to 0 while VCCD is off or falls below about 0.8 V.
 
 ## Results
 
-Figures of the full sign-off run on a fresh clone of f9bff02, 2026-12-24, 23:01-23:32 UTC (`bash .ci/run`,
-31 minutes on 8 cores and 188 core-minutes of processor time; its report is
+Figures of the full sign-off run on a fresh clone of 1c94673, 2026-12-24 23:50 to 2026-12-25 00:24 UTC
+(`bash .ci/run`, 34 minutes on 8 cores and 200 core-minutes of processor time; its report is
 build/signoff/siatherm/report.json, not committed). Verdict: **SIGNOFF OPEN**, not signed off:
 every failing row stands in `signoff/pending`, and the planted faults are caught (3 of 3). The
 drawn blocks' own configurations, signoff/ztc_core.toml and signoff/op1.toml, gave SIGNOFF PASS
 in the same run. Every bench simulates the extracted ztc_core and op1 and the other cells'
-schematics. The 188 core-minutes exceed the aim of 180, which stands in `signoff/pending`.
+schematics. The 200 core-minutes exceed the aim of 180, which stands in `signoff/pending`.
 
 The specification's rows are listed below, worst over the corners.
 
@@ -141,7 +141,7 @@ The other targets are listed below.
 
 CI runs `.ci/run`: it installs what it uses, runs `make test`, draws the core, runs `signoff run`
 on signoff/ztc_core.toml, signoff/op1.toml and signoff/siatherm.toml, and prints `signoff/pending`.
-On a fresh clone it took 31 minutes on 8 cores and 188 core-minutes (2026-12-24), within 40 minutes and over the aim of 180 core-minutes.
+On a fresh clone it took 34 minutes on 8 cores and 200 core-minutes (2026-12-25), within 40 minutes and over the aim of 180 core-minutes.
 
 ## Tools
 

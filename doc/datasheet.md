@@ -83,7 +83,7 @@ corner.
 
 ## 4. Electrical characteristics
 
-Every figure below is from the fresh-clone CI run of 2026-12-23, 19:33-20:23 UTC, except sections 1 and 9, which follow the run of 2026-12-24, 23:01-23:32 UTC named in "Siatherm", section Results (`bash .ci/run`, which runs `signoff run signoff/siatherm.toml`), at the three corners of section 3. The typical figure is
+Every figure below is from the fresh-clone CI run of 2026-12-23, 19:33-20:23 UTC, except sections 1 and 9, which follow the run of 2026-12-24 23:50 to 2026-12-25 00:24 UTC named in "Siatherm", section Results (`bash .ci/run`, which runs `signoff run signoff/siatherm.toml`), at the three corners of section 3. The typical figure is
 the tt corner's (its median where a row has several temperatures or seeds), minimum and maximum
 are over all corners, temperatures and seeds of the row. The source column says what was
 simulated: the extracted core is ztc_core and op1 extracted from their layout with the other
